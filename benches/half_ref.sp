@@ -1,0 +1,30 @@
+simtherm unity check with both ramps at half current
+
+* test_half high from power-up: calibration at I_REF, conversions at I_REF/2
+vdd vdd 0 pwl(0 0 100u {vdd})
+vclk clk_unit 0 pulse(0 1 100u 5n 5n 995n 2u)
+bclk clk_src 0 v = v(vdd) * v(clk_unit)
+vvth vth_src 0 0.6
+vrst rst_unit 0 pwl(0 0 110u 0 110.005u 1)
+brst rst_n_src 0 v = v(vdd) * v(rst_unit)
+btest test_half_src 0 v = v(vdd)
+
+.include simtherm_top.spice
+
+* first code in half mode
+.control
+set num_threads=1
+set xtrtol=7
+save v(vdd) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(unity0) v(unity1) v(unity2) v(unity3) v(unity4) v(unity5) v(unity6) v(unity7) v(unity8) v(unity9)
+stop when v(valid) > 0.8
+tran 10n 3m 0 1u
+let stop_at = time[length(time) - 1] + 1u
+if stop_at < 3m
+  delete all
+  stop when time > $&stop_at
+  resume
+end
+set wr_singlescale
+set wr_vecnames
+wrdata readout.txt all
+.endc

@@ -1,0 +1,36 @@
+simtherm code shift from 1.62 V to 1.98 V
+
+* 1.62 V at power-up and calibration, 1.98 V from the first valid code on
+vlow vdd_low 0 pwl(0 0 100u 1.62)
+bstep vdd vdd_low v = 0.36 * min(1, v(count))
+vclk clk_unit 0 pulse(0 1 100u 5n 5n 995n 2u)
+bclk clk_src 0 v = v(vdd) * v(clk_unit)
+vvth vth_src 0 0.6
+vrst rst_unit 0 pwl(0 0 110u 0 110.005u 1)
+brst rst_n_src 0 v = v(vdd) * v(rst_unit)
+vtest test_half_src 0 0
+
+* strobe counter, one volt a valid pulse
+bcount 0 count i = v(valid) > 0.8 ? 0.5u : 0
+ccount count 0 1p
+rcount count 0 1T
+
+.include simtherm_top.spice
+
+* codes before and after the step
+.control
+set num_threads=1
+set xtrtol=7
+save v(vdd) v(valid) v(count) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(unity0) v(unity1) v(unity2) v(unity3) v(unity4) v(unity5) v(unity6) v(unity7) v(unity8) v(unity9)
+stop when v(count) > 2.5
+tran 10n 3.5m 0 1u
+let stop_at = time[length(time) - 1] + 1u
+if stop_at < 3.5m
+  delete all
+  stop when time > $&stop_at
+  resume
+end
+set wr_singlescale
+set wr_vecnames
+wrdata readout.txt all
+.endc

@@ -1,0 +1,46 @@
+Design notes
+============
+
+Failures met while the first cut was designed, with their cause and fix. Figures are from schematic simulations in ngspice.
+
+PTAT start-up held on
+   A pull-up PMOS with its gate at VSS (W=0.42, L=100) was meant as a weak start-up current. It carried 107 nA and never released. It was replaced by a sense, kick and release circuit: a capacitor holds the sense node low through the supply ramp, the kick device pulls the start node up while sense is low, and the running core clears it. The start-up branch draws no static current.
+
+PTAT core stuck off at -40 C
+   A PMOS start device with its gate on the core's NMOS gate could not pull vp_ptat below about 1 V, because of its own threshold and body effect, so the core stayed in its zero-current state. NMOS injectors that pull vp_ptat and vpc_ptat down while the start node is high fixed it.
+
+OTA loop unstable
+   With 1.8 pF on the OTA output the phase margin of the I_REF loop was about -9 degrees. The pole at the VBE/R node sits near 150 kHz. Miller compensation formed a local positive loop at the break point, so the loop is compensated by about 7 pF of MIM to VDD with a series res_xhigh_po of about 110 kOhm, which gives 63 to 81 degrees.
+
+Bias branches below 60 nA
+   The OTA tail was squeezed at 85 C, so the input pair was widened from W=4 to W=20. The vnc_ref bias fell to 53 nA at slow and 85 C, so it is now fed by a mix of VBE/R and PTAT units (64 nA or more). The diode tops had only 0.08 V across them, so the bias stack was lengthened to L=32.
+
+Switched cascode gates did not settle
+   Passing vnc_ref (0.74 V) through an NMOS switch at 1.62 V and -40 C leaves almost no overdrive. The gate stayed low and I_SUB was off by 0.7% after a change of ``cal``. The switches now sit on the top gates (0.57 to 0.64 V).
+
+First cut off target
+   The first cut gave 960 I_SUB/I_REF of 134, 485 and 797 at -40, 27 and 85 C, with I_PTAT of 107 nA. The PTAT resistor was set to 75 um and the VBE/R resistor to 895 um.
+
+Icarus shim loops on a wide port
+   A d_cosim output port wider than 32 bits makes the Icarus interface loop forever. The wrapper splits its outputs into a 13-bit vector to the core and a 22-bit vector to the testbench. The d_cosim instance still has one input and one output vector in SPICE.
+
+Slow digital time steps
+   XSPICE cuts trtol to 1 for a circuit with digital devices, which more than doubled the controller's cost (233k iterations for 1.5 ms). Every whole-circuit deck sets ``xtrtol=7``.
+
+Arbiter latch flipped in simulation
+   In the first whole-circuit run at 85 C the code came out 28 LSB high. A single race at code 865 showed why: once the losing request rose, about 1 us after the winner, the NAND latch flipped and both grants had been high in turn, so the controller could see the late grant first. The latch nodes rang by about 1 mV from step to step under trapezoidal integration, and the large steps between clock edges let that ringing flip the latch. With Gear integration the latch holds, and every simulation now runs with ``method=gear``.
+
+Capacitor array too slow to simulate
+   With a separate switch and pull-down instance for every unit, cap_array held 522 transistors and a whole conversion took about 11 CPU-minutes. The units of one bit share their plate net, so their switches are one instance with ``mult`` (still one minimum device per unit in the layout), which leaves 44 transistors and the same p (6.49 LSB at tt). The 250 capacitors stay separate instances, because they are matched.
+
+Relaxed tolerances broke a conversion
+   To save time, a conversion was tried with ``reltol=2e-3`` and device bypass. At 85 C the run lost a race (unity code 978 and a code 19 LSB low), and bypass alone moved the measured ramp currents by about 0.1%. Both were dropped. A maximum step of 1 us gave the same codes as 100 ns and 300 ns at tt.
+
+First comparator disturbed the shared bias
+   The first comparator had a PMOS-load second stage and a hysteresis unit that was switched on and off. When it fired, those PTAT units left triode and pulled vp_ptat down by 22 mV, which sped up the other comparator and shrank output gaps to 0.85 of the input gap. The second stage is now an NMOS pair on a local sink, and the hysteresis unit is steered between two drains, so vp_ptat stays within 1 uV and the output gap equals the input gap within 0.12 ns.
+
+Sub-unit bits heavy
+   Longer switches on bits 2 to 0 keep their R*C equal to a unit's, but their channel capacitance made the bits 1.50, 2.26 and 4.12 LSB. The plates were trimmed to 4.33, 2.85 and 1.45 um, which brings them within 0.03 LSB.
+
+Comparator sink short of headroom
+   The second-stage sink had only 85 to 88 mV at slow and -40 C. Narrowing the mirror load from W=1 to W=0.5 raised it to 118 mV.

@@ -1,0 +1,231 @@
+`timescale 1ns / 1ns
+
+// Controller of simtherm. After reset it waits for the bias, then runs a
+// ten-race successive-approximation search with cal high to find the unity
+// code u, and then converts back to back. Each result c is normalized to
+// round(960*(2c + 1 + 2p)/(2u + 1 + 2p)) by a shift-subtract divider that
+// reuses the search register, and a race without a grant for 64 cycles raises
+// error and starts calibration again.
+
+module simtherm_ctrl #(
+    // p = 6.5 LSB, from the cap_array bench at tt and 27 C
+    parameter int FIXED_CAP_HALF_LSB = 13
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       test_half,
+    input  logic       win_ref,
+    input  logic       win_dac,
+    output logic       rst_ramp,
+    output logic [9:0] dac,
+    output logic       cal,
+    output logic       half,
+    output logic [9:0] code,
+    output logic [9:0] unity,
+    output logic       valid,
+    output logic       error
+);
+
+  localparam int BiasCycles = 100;
+  localparam int SettleCycles = 32;
+  localparam int PrepCycles = 3;
+  localparam int RaceCycles = 64;
+  localparam int DivideSteps = 10;
+  localparam int FullScale = 960;
+
+  // divider widths, from the largest 2c + 1 + 2p and 2u + 1 + 2p
+  localparam int TermMax = 2 * 1023 + 1 + FIXED_CAP_HALF_LSB;
+  localparam int DivisorWidth = $clog2(2 * TermMax + 1);
+  localparam int DividendWidth = $clog2((2 * FullScale + 1) * TermMax + 1);
+
+  typedef enum logic [2:0] {
+    BIAS,
+    SETTLE,
+    START,
+    PREP,
+    RACE,
+    LOAD,
+    DIVIDE,
+    PUBLISH
+  } state_t;
+
+  state_t state;
+  logic [6:0] count;
+  logic [3:0] bit_index;
+  logic [9:0] search;
+  logic dac_won;
+  logic [DivisorWidth-1:0] remainder;
+
+  // reset release and input synchronisers
+  logic [1:0] reset_sync;
+  logic reset_n;
+  logic [1:0] win_ref_sync, win_dac_sync, test_half_sync;
+  logic grant, half_mode, calibrating;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      win_ref_sync   <= 2'b00;
+      win_dac_sync   <= 2'b00;
+      test_half_sync <= 2'b00;
+    end else begin
+      win_ref_sync   <= {win_ref_sync[0], win_ref};
+      win_dac_sync   <= {win_dac_sync[0], win_dac};
+      test_half_sync <= {test_half_sync[0], test_half};
+    end
+
+  assign grant = win_ref_sync[1] | win_dac_sync[1];
+  assign half_mode = test_half_sync[1];
+  assign calibrating = cal & ~half;
+
+  // search step
+  logic [9:0] bit_mask, search_next;
+  logic last_bit;
+
+  assign bit_mask = 10'd1 << bit_index;
+  assign search_next = (search & ~bit_mask) | (dac_won ? bit_mask : 10'd0) | (bit_mask >> 1);
+  assign last_bit = bit_index == 4'd0;
+
+  // divider operands
+  logic [DivisorWidth-1:0] divisor;
+  logic [DividendWidth-1:0] dividend;
+  logic [DividendWidth-11:0] dividend_head;
+  logic [DivisorWidth:0] shifted;
+  logic overflow, fits;
+
+  // With n = 2c + 1 + 2p and d = 2u + 1 + 2p we divide 1920n + d by 2d, which
+  // rounds 960n/d half up. A head at or above the divisor means a quotient of
+  // 1024 or more, which is clipped to 1023 without dividing.
+  assign divisor = DivisorWidth'(2 * (2 * unity + 1 + FIXED_CAP_HALF_LSB));
+  assign dividend = DividendWidth'(2 * FullScale * (2 * search + 1 + FIXED_CAP_HALF_LSB)
+                                   + (2 * unity + 1 + FIXED_CAP_HALF_LSB));
+  assign dividend_head = dividend[DividendWidth-1:10];
+  assign overflow = dividend_head >= divisor;
+  assign shifted = {remainder, search[9]};
+  assign fits = shifted >= divisor;
+
+  // register enables
+  logic unity_load, divide_load, divide_step, code_load;
+
+  assign unity_load = state == LOAD && last_bit && calibrating;
+  assign divide_load = state == DIVIDE && count == 7'd0;
+  assign divide_step = state == DIVIDE && count != 7'd0;
+  assign code_load = state == PUBLISH;
+
+  // sequencer
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      state     <= BIAS;
+      count     <= 7'd0;
+      bit_index <= 4'd0;
+      search    <= 10'd0;
+      dac_won   <= 1'b0;
+      rst_ramp  <= 1'b1;
+      cal       <= 1'b1;
+      half      <= 1'b0;
+      valid     <= 1'b0;
+      error     <= 1'b0;
+    end else begin
+      valid <= 1'b0;
+      count <= count + 7'd1;
+
+      case (state)
+        BIAS:
+          if (count == 7'(BiasCycles - 1)) state <= START;
+
+        SETTLE:
+          if (count == 7'(SettleCycles - 1)) state <= START;
+
+        START: begin
+          search    <= 10'b10_0000_0000;
+          bit_index <= 4'd9;
+          count     <= 7'd0;
+          state     <= PREP;
+        end
+
+        PREP:
+          if (count == 7'(PrepCycles - 1)) begin
+            rst_ramp <= 1'b0;
+            count    <= 7'd0;
+            state    <= RACE;
+          end
+
+        RACE:
+          if (grant) begin
+            dac_won  <= win_dac_sync[1];
+            rst_ramp <= 1'b1;
+            state    <= LOAD;
+          end else if (count == 7'(RaceCycles - 1)) begin
+            error    <= 1'b1;
+            rst_ramp <= 1'b1;
+            cal      <= 1'b1;
+            half     <= 1'b0;
+            count    <= 7'd0;
+            state    <= SETTLE;
+          end
+
+        // Apply the decision one cycle after rst_ramp rises, so that dac
+        // never moves on the edge that ends a race.
+        LOAD: begin
+          search <= search_next;
+          count  <= 7'd0;
+          if (!last_bit) begin
+            bit_index <= bit_index - 4'd1;
+            state     <= PREP;
+          end else if (calibrating) begin
+            cal   <= half_mode;
+            half  <= half_mode;
+            state <= SETTLE;
+          end else begin
+            state <= DIVIDE;
+          end
+        end
+
+        DIVIDE:
+          if (divide_load && overflow) begin
+            search <= 10'h3ff;
+            state  <= PUBLISH;
+          end else begin
+            search <= divide_load ? dividend[9:0] : {search[8:0], fits};
+            if (count == 7'(DivideSteps)) state <= PUBLISH;
+          end
+
+        PUBLISH: begin
+          valid <= 1'b1;
+          error <= 1'b0;
+          count <= 7'd0;
+          if (cal != half_mode || half != half_mode) begin
+            cal   <= half_mode;
+            half  <= half_mode;
+            state <= SETTLE;
+          end else begin
+            state <= START;
+          end
+        end
+
+        default: state <= BIAS;
+      endcase
+    end
+
+  // unity, remainder and code
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) unity <= 10'd0;
+    else if (unity_load) unity <= search_next;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) remainder <= '0;
+    else if (divide_load) remainder <= DivisorWidth'(dividend_head);
+    else if (divide_step) remainder <= fits ? DivisorWidth'(shifted - divisor) : DivisorWidth'(shifted);
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) code <= 10'd0;
+    else if (code_load) code <= search;
+
+  assign dac = search;
+
+endmodule
