@@ -96,15 +96,15 @@ C {devices/lab_pin.sym} 2260 230 0 1 {name=l60 lab=tail}
 C {devices/lab_pin.sym} 2220 260 0 0 {name=l61 lab=vn_ref}
 C {devices/lab_pin.sym} 2260 290 0 1 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 2260 260 0 1 {name=l63 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=Ccomp W=60 L=60 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=Ccomp W=72 L=72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 490 0 1 {name=l64 lab=VDD}
 C {devices/lab_pin.sym} 0 550 0 1 {name=l65 lab=zero}
-T {dominant pole on the OTA output} 40 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 520 0 0 {name=Rzero1 L=15 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+T {dominant pole on the OTA output, sized with Rzero for 60 deg or more} 40 460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 520 0 0 {name=Rzero1 L=10.5 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {devices/lab_pin.sym} 320 490 0 1 {name=l66 lab=zero}
 C {devices/lab_pin.sym} 320 550 0 1 {name=l67 lab=vg_out}
 C {devices/lab_pin.sym} 300 520 0 0 {name=l68 lab=VSS}
-T {zero near the VBE/R node pole} 360 460 0 0 0.15 0.15 {}
+T {zero near the VBE/R node pole, short for the gate load of vg_in} 360 460 0 0 0.15 0.15 {}
 C {devices/capa.sym} 640 520 0 0 {name=Cwire_vg m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 640 490 0 1 {name=l69 lab=vg_in}
 C {devices/lab_pin.sym} 640 550 0 1 {name=l70 lab=VSS}

@@ -44,3 +44,9 @@ Sub-unit bits heavy
 
 Comparator sink short of headroom
    The second-stage sink had only 85 to 88 mV at slow and -40 C. Narrowing the mirror load from W=1 to W=0.5 raised it to 118 mV.
+
+Code moved 16 LSB from 1.62 V to 1.98 V
+   The first whole-circuit supply run read 519 at 1.62 V and 535 at 1.98 V at tt. The drains of the K = 8 device group of the beta multiplier sat on vp_ptat, one VSG below VDD, so the whole supply step landed on them and drain-induced barrier lowering moved I_PTAT by 2%. Half of that reaches the ratio through the 51% PTAT share of I_REF. A self-biased NMOS cascode on both sides of the core (W=40, L=4, gate 6 x 50 um of res_xhigh_po above the core's gate) fixed it. The line bench now moves 960 I_SUB/I_REF by at most 0.14 code at every corner, and the whole circuit shifts by 0 LSB at tt. Cascodes with L=2 left twice that shift. The core resistors were trimmed from 12.5 to 12.3 um to bring the codes back within 1.2% of their earlier values.
+
+OTA loop bench overstated the margin
+   The inductor break left the gate load of vg_in off vg_out, which overstated the phase margin by about 8 degrees (54.9 degrees at fast and -40 C by the exact loop gain). The bench now takes its operating point from a closed-loop transient and measures the loop gain by double injection at the break, checked against a circuit of known loop gain. Ccomp grew from 60 to 72 um square and its series resistor shrank from L=15 to L=10.5 to restore the margin. A plain operating point had landed on a false res_xhigh_po solution at slow and 85 C.
