@@ -34,7 +34,7 @@ Capacitor array too slow to simulate
    With a separate switch and pull-down instance for every unit, cap_array held 522 transistors and a whole conversion took about 11 CPU-minutes. The units of one bit share their plate net, so their switches are one instance with ``mult`` (still one minimum device per unit in the layout), which leaves 44 transistors and the same p (6.49 LSB at tt). The 250 capacitors stay separate instances, because they are matched.
 
 Relaxed tolerances broke a conversion
-   To save time, a conversion was tried with ``reltol=2e-3`` and device bypass. At 85 C the run lost a race (unity code 978 and a code 19 LSB low), and bypass alone moved the measured ramp currents by about 0.1%. Both were dropped. A maximum step of 1 us gave the same codes as 100 ns and 300 ns at tt.
+   To save time, a conversion was tried with ``reltol=2e-3`` and device bypass. At 85 C the run lost a race (unity code 978 and a code 19 LSB low), and bypass alone moved the measured ramp currents by about 0.1%. Both were dropped. A maximum step of 1 us gave the same codes as 100 ns at tt and 27 C, but not elsewhere: at 85 C it let the simulated delay of a comparator vary from 371 to 543 ns between races, and one race was lost. The whole-circuit decks keep a maximum step of 100 ns, where the delays follow the ramp slopes.
 
 First comparator disturbed the shared bias
    The first comparator had a PMOS-load second stage and a hysteresis unit that was switched on and off. When it fired, those PTAT units left triode and pulled vp_ptat down by 22 mV, which sped up the other comparator and shrank output gaps to 0.85 of the input gap. The second stage is now an NMOS pair on a local sink, and the hysteresis unit is steered between two drains, so vp_ptat stays within 1 uV and the output gap equals the input gap within 0.12 ns.
