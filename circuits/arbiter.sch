@@ -22,12 +22,12 @@ C {devices/lab_pin.sym} 220 -230 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l8 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNR1 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l9 lab=hold_ref}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=req_ref}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=hold_dac}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l11 lab=stack_r}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNR2 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l13 lab=stack_r}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=hold_dac}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=req_ref}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPD1 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -42,15 +42,16 @@ C {devices/lab_pin.sym} 820 -230 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l24 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MND1 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l25 lab=hold_dac}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l26 lab=req_dac}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l26 lab=hold_ref}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l27 lab=stack_d}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MND2 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l29 lab=stack_d}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=hold_ref}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=req_dac}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l32 lab=VSS}
 T {cross-coupled NAND latch, both halves drawn alike} 0 260 0 0 0.2 0.2 {}
+T {The request device sits at the bottom of each stack. On top it would share the stack node's charge into a held-high node when the late request arrives, and could flip the latch.} 0 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MFRP L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l33 lab=win_ref}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l34 lab=hold_ref}

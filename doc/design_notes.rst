@@ -28,7 +28,7 @@ Slow digital time steps
    XSPICE cuts trtol to 1 for a circuit with digital devices, which more than doubled the controller's cost (233k iterations for 1.5 ms). Every whole-circuit deck sets ``xtrtol=7``.
 
 Arbiter latch flipped in simulation
-   In the first whole-circuit run at 85 C the code came out 28 LSB high. A single race at code 865 showed why: once the losing request rose, about 1 us after the winner, the NAND latch flipped and both grants had been high in turn, so the controller could see the late grant first. The latch nodes rang by about 1 mV from step to step under trapezoidal integration, and the large steps between clock edges let that ringing flip the latch. With Gear integration the latch holds, and every simulation now runs with ``method=gear``.
+   In the first whole-circuit run at 85 C the code came out 28 LSB high. A single race at code 865 showed why: once the losing request rose, about 1 us after the winner, the NAND latch flipped and both grants had been high in turn, so the controller could see the late grant first. The latch nodes rang by about 1 mV from step to step under trapezoidal integration. With Gear integration the latch held in that race, and every simulation now runs with ``method=gear``. The cause in the circuit itself turned up later (see the late request below).
 
 Capacitor array too slow to simulate
    With a separate switch and pull-down instance for every unit, cap_array held 522 transistors and a whole conversion took about 11 CPU-minutes. The units of one bit share their plate net, so their switches are one instance with ``mult`` (still one minimum device per unit in the layout), which leaves 44 transistors and the same p (6.49 LSB at tt). The 250 capacitors stay separate instances, because they are matched.
@@ -50,3 +50,6 @@ Code moved 16 LSB from 1.62 V to 1.98 V
 
 OTA loop bench overstated the margin
    The inductor break left the gate load of vg_in off vg_out, which overstated the phase margin by about 8 degrees (54.9 degrees at fast and -40 C by the exact loop gain). The bench now takes its operating point from a closed-loop transient and measures the loop gain by double injection at the break, checked against a circuit of known loop gain. Ccomp grew from 60 to 72 um square and its series resistor shrank from L=15 to L=10.5 to restore the margin. A plain operating point had landed on a false res_xhigh_po solution at slow and 85 C.
+
+Arbiter latch flipped by a late request
+   With the cascoded PTAT core in place, the conversion at tt and 27 C came out 8.7 LSB high. In the race that went wrong the reference ramp crossed 478 ns first and won, and when the DAC request rose 480 ns later the latch flipped and both grants had been high. In each NAND of the latch the request device sat on top of the stack, so the late request shared the charge of the empty stack node into the held-high node and pulled it toward the other gate's threshold. The request device now sits at the bottom of each stack, with the latch's own input on top, so a late request finds the top device off and cannot reach the held node.
