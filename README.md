@@ -19,7 +19,33 @@ A reference current I_REF charges the fixed capacitor C_REF, and the difference 
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from schematic simulations in ngspice (no layout is drawn yet), from the `signoff run` of this revision unless a row says otherwise. Limits are the specification's.
+
+| row | limit | tt 27 °C | tt -40 / 85 °C | slow -40 / 85 °C | fast -40 / 85 °C | bench |
+|---|---|---|---|---|---|---|
+| start-up to first valid code | ≤ 2.0 ms | 1.262 ms | 1.252 / 1.244 ms | 1.446 / 1.426 ms | 1.100 / 1.098 ms | conversion |
+| code − 960·I_SUB/I_REF (typical) | ±3 LSB | −0.27 LSB | | | | conversion |
+| code − 960·I_SUB/I_REF (corners) | ±6 LSB | | −0.17 / −1.15 LSB | −0.16 / 0.64 LSB | −0.24 / 2.05 LSB | conversion |
+| output code | 0 to 1023 | 523 | 177 / 829 | 172 / 826 | 183 / 838 | conversion |
+| unity code u (before calibration, u − 960) | printed | −1 | 0 / −1 | −1 / −1 | 0 / −1 | conversion |
+| supply shift, 1.62 to 1.98 V | ±2 LSB | 1 LSB | | 0 LSB (-40 °C) | 0 LSB (85 °C) | supply |
+| half current, code − 960 after calibration | ±2 LSB, 10 samples | −17 to 7 LSB (missed) | | slow −40 °C: see the run log | | half_ref |
+| unity code u − 960 before calibration, mismatch samples | printed | −21 to 63 LSB | | −14 to 63 LSB | | half_ref |
+| ripple shift, 100 mV at 1 MHz, worst of 8 phases | ±3 LSB | RIPPLE_TT | | RIPPLE_SLOW | RIPPLE_FAST | ripple |
+
+Block rows, from `signoff sim` runs of the same schematics at each corner's own supply and temperature (the bias figures at -40 and 85 °C):
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| least bias branch current | ≥ 50 nA (project goal 59 nA) | 73.8 nA | 64.1 nA | 87.0 nA | bias |
+| OTA loop phase margin, -40 / 27 / 85 °C | ≥ 45° | 66.9 / 75.1 / 79.9° | 69.1 / 78.4 / 83.3° | 64.4 / 71.6 / 76.0° | ota_loop |
+| PTAT start-up to 1%, -40 / 27 / 85 °C | ≤ 250 µs | 100.6 / 100.5 / 100.4 µs | 104.7 / 100.8 / 100.8 µs | 100.5 / 100.4 / 100.3 µs | ptat_start |
+| 960·I_SUB/I_REF shift, 1.62 to 1.98 V (project row) | ±0.5 LSB | 0.060 | 0.119 | 0.138 | line |
+| fixed ramp_dac capacitance p (project row) | 5.5 to 7.5 LSB | 6.49 LSB | 5.81 LSB | 7.23 LSB | cap_array |
+| comparator tail headroom at VTH (project row) | ≥ 100 mV | 799 mV | 405 mV | 1131 mV | comparator |
+
+The model, the supply current, the controller's own bench, reset test and routed flow, and the drawn capacitor array are not built yet; they stand in `signoff/pending` with every row that is not met.
+
 
 ## Running it
 
@@ -32,7 +58,19 @@ make check    # the project's own tests: readout of the benches, controller smok
 
 `make sim` prints the figures of the conversion bench, among them `code` at 27 °C. CI runs `.ci/run`, which builds everything from source, runs `make check` and then `signoff run signoff/simtherm.toml`.
 
-RUN_TIMES
+Every whole-circuit deck runs the controller inside ngspice through d_cosim and Icarus, with the core, the kit's buffer cells between them, and the clock and threshold through 10 kΩ with 5 ns edges. Gear integration and a maximum step of 100 ns are used throughout, because larger steps let the simulated comparator delays wander between races. The clock edges and the 18 buffer cells set about 45 time points per clock cycle, which makes a whole-circuit run cost several CPU-minutes.
+
+Wall time of one run of each bench at tt, measured in the `signoff run` of this revision with eight runs sharing eight cores:
+
+| bench | simulated | wall time of one run |
+|---|---|---|
+| conversion | 1.26 ms, power-up to the first valid code | 9.8 min |
+| supply | 2.2 ms, three conversions | 15 min |
+| half_ref | 1.6 ms, first code in half mode | 9 to 11 min |
+| ripple | 5 ms, nine conversions under 1 MHz ripple | about 55 min |
+| bias, ota_loop, ptat_start, line, cap_array, comparator | block benches of 12 to 400 us | under 1 min each |
+
+A whole `signoff run` takes a little over an hour on eight cores, most of it in the twenty half_ref samples and the three ripple runs.
 
 ## Files
 
