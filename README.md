@@ -29,8 +29,8 @@ All figures below are from schematic simulations in ngspice (no layout is drawn 
 | output code | 0 to 1023 | 523 | 177 / 829 | 172 / 826 | 183 / 838 | conversion |
 | unity code u (before calibration, u − 960) | printed | −1 | 0 / −1 | −1 / −1 | 0 / −1 | conversion |
 | supply shift, 1.62 to 1.98 V | ±2 LSB | 1 LSB | | 0 LSB (-40 °C) | 0 LSB (85 °C) | supply |
-| half current, code − 960 after calibration | ±2 LSB, 10 samples | −17 to 7 LSB (missed) | | 0 to 3 LSB in the first 7 samples at −40 °C | | half_ref |
-| unity code u − 960 before calibration, mismatch samples | printed | −21 to 63 LSB | | −21 to 63 LSB | | half_ref |
+| half current, code − 960 after calibration | ±2 LSB, 10 samples | −17 to 7 LSB (missed) | | −4 to 3 LSB in the first 8 samples at −40 °C | | half_ref |
+| unity code u − 960 before calibration, mismatch samples | printed | −21 to 63 LSB | | −26 to 63 LSB | | half_ref |
 | ripple shift, 100 mV at 1 MHz, worst of 8 phases | ±3 LSB | still running when this table was written | | still running | −3 LSB at 85 °C (each phase: −2 −2 −1 −1 −1 0 −3 −2) | ripple |
 
 Block rows, from `signoff sim` runs of the same schematics at each corner's own supply and temperature (the bias figures at -40 and 85 °C):
