@@ -14,7 +14,7 @@ The plan was reviewed against the specification by reading only, before any circ
    * - Fixed capacitance p on ramp_dac (switch drains, comparator gate, wiring) survives the unity calibration and leaves the code off by -p(1 - I_SUB/I_REF), -10 to -30 LSB with bit switches scaled in width.
      - serious
      - One minimum switch per unit capacitor brings p to a few LSB. The controller publishes round(960(2c + 1 + 2p)/(2u + 1 + 2p)) with p from the cap_array bench at tt.
-     - cap_array bench (p at each corner), function_typical and function_corners
+     - fixed_capacitance row (cap_array bench, p at each corner), function_typical and function_corners
    * - ``half`` halving each ramp source on its own reads the mismatch of two separate half sources, about 13 codes at tt against the +-2 of calibration_unity.
      - serious
      - ``half`` switches one extra unit into the I_REF diode that every ramp-source input copies. The ramp sources run in deep weak inversion and every unit conducts in every mode.
@@ -26,7 +26,7 @@ The plan was reviewed against the specification by reading only, before any circ
    * - A standard PMOS input pair has no headroom at 1.62 V and -40 C (VDD - VTH is 1.02 V, the pfet_01v8 threshold about 1.1 V). The same holds for a PMOS-input OTA around VBE and for stacked-diode cascodes.
      - serious
      - pfet_01v8_lvt comparator pair, NMOS-input OTA, low-voltage weak-inversion cascodes.
-     - comparator bench (tail headroom at slow -40 C), function_corners at slow
+     - comparator_headroom row (comparator bench), function_corners at slow
    * - About 37 whole-circuit runs at 2 to 8 CPU-minutes each put CI at 37 to 62 minutes on 8 cores and past its limit on 2.
      - serious
      - An explicit maximum time step, only the measured nodes saved, decks that stop once their figures are known, and faults aimed at short benches. The conversion deck was timed before the others were written.
@@ -50,7 +50,7 @@ The plan was reviewed against the specification by reading only, before any circ
    * - ngspice drops the temperature coefficient of res_xhigh_po, so a branch that shows 55 nA at -40 C runs below 50 nA in silicon.
      - minor
      - At least 60 nA in every bias branch in ngspice, held by a project goal of 59 nA.
-     - bias_floor and the goal on bias.i_branch_min_na
+     - bias_floor and a goal of 59 nA on its worst figure (spec.bias_floor)
    * - A code near 905 at 85 C leaves about 1.8 sigma of mismatch headroom below full scale at the fast corner.
      - minor
      - I_PTAT/I_REF lowered by about 2%, so the 85 C code sits near 860 at tt.
