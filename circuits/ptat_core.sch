@@ -269,3 +269,11 @@ C {devices/capa.sym} 960 1560 0 0 {name=Cwire_vpc m=1 value=100f footprint=1206 
 C {devices/lab_pin.sym} 960 1530 0 1 {name=l189 lab=vpc_ptat}
 C {devices/lab_pin.sym} 960 1590 0 1 {name=l190 lab=VSS}
 T {wire estimate} 1000 1500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1560 0 0 {name=Cdec_vp W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1530 0 1 {name=l191 lab=vp_ptat}
+C {devices/lab_pin.sym} 1280 1590 0 1 {name=l192 lab=VDD}
+T {2 pF to VDD: mirror gates follow supply steps} 1320 1500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1560 0 0 {name=Cdec_vpc W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1530 0 1 {name=l193 lab=vpc_ptat}
+C {devices/lab_pin.sym} 1600 1590 0 1 {name=l194 lab=VDD}
+T {2 pF to VDD: cascode gates follow supply steps} 1640 1500 0 0 0.15 0.15 {}
