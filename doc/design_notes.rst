@@ -55,4 +55,7 @@ Arbiter latch flipped by a late request
    With the cascoded PTAT core in place, the conversion at tt and 27 C came out 8.7 LSB high. In the race that went wrong the reference ramp crossed 478 ns first and won, and when the DAC request rose 480 ns later the latch flipped and both grants had been high. In each NAND of the latch the request device sat on top of the stack, so the late request shared the charge of the empty stack node into the held-high node and pulled it toward the other gate's threshold. The request device now sits at the bottom of each stack, with the latch's own input on top, so a late request finds the top device off and cannot reach the held node.
 
 Code moved 5 LSB under supply ripple at tt
-   The ripple bench at tt read shifts of 5 0 0 1 1 1 0 0 LSB, and its last conversion took 1.41 ms instead of 0.47 ms. Single races at a fixed code (c = 519), run from a core-only scratch deck that is not kept, with the ripple released at eight phases, showed the mechanism: vp_ptat and vpc_ptat, the gates of every PTAT copy, had only wire capacitance to VSS besides their diodes of a few uS, so each 100 mV supply edge moved the source-gate voltage of the PTAT copies for about a microsecond. The ramp sources' drain junctions passed charge to the ramps, the comparator tails and hysteresis units changed current, and the comparator delay (about 540 ns) swung from 420 to 680 ns with the ripple phase. In the same kind of races at the fast corner (codes 831 to 841) both comparators once fired on the same supply edge, their requests rose together over 90 ns, and the arbiter's latch stayed metastable in the simulation for the rest of the race, which in the whole circuit ends in the race timeout and a recalibration. A 2 pF MIM capacitor from each of vp_ptat and vpc_ptat to VDD holds these gates to the supply: the delay swing fell to 480 to 610 ns, the races at c = 519 moved by +1 LSB at every phase (+1 or 0 before), no race at the fast corner was left undecided, and the whole-circuit ripple bench read 1 3 1 1 1 1 0 1 LSB at tt and 1 at every phase at slow. At fast it read 0 -2 -1 12 -2 -2 -2 -2: one conversion is 12 LSB high from a single wrong race, whose cause is still open (see the pending list). PTAT start-up at slow and -40 C grew from 105 to 111 us.
+   The ripple bench at tt read shifts of 5 0 0 1 1 1 0 0 LSB, and its last conversion took 1.41 ms instead of 0.47 ms. Single races at a fixed code (c = 519), run from a core-only scratch deck that is not kept, with the ripple released at eight phases, showed the mechanism: vp_ptat and vpc_ptat, the gates of every PTAT copy, had only wire capacitance to VSS besides their diodes of a few uS, so each 100 mV supply edge moved the source-gate voltage of the PTAT copies for about a microsecond. The ramp sources' drain junctions passed charge to the ramps, the comparator tails and hysteresis units changed current, and the comparator delay (about 540 ns) swung from 420 to 680 ns with the ripple phase. In the same kind of races at the fast corner (codes 831 to 841) both comparators once fired on the same supply edge, their requests rose together over 90 ns, and the arbiter's latch stayed metastable in the simulation for the rest of the race, which in the whole circuit ends in the race timeout and a recalibration. A 2 pF MIM capacitor from each of vp_ptat and vpc_ptat to VDD holds these gates to the supply: the delay swing fell to 480 to 610 ns, the races at c = 519 moved by +1 LSB at every phase (+1 or 0 before), no race at the fast corner was left undecided, and the whole-circuit ripple bench read 1 3 1 1 1 1 0 1 LSB at tt and 1 at every phase at slow. At fast it read 0 -2 -1 12 -2 -2 -2 -2: one conversion is 12 LSB high from a single wrong race. A rerun that saved the arbiter's nodes found it: the reference won that race by 327 ns, and when the DAC request rose, 50 ns after a falling supply edge, the latch flipped and both grants had been high in turn, as in the arbiter note above; why the held latch gave way this time is still open (see the pending list). PTAT start-up at slow and -40 C grew from 105 to 111 us.
+
+Calibration race left undecided at slow and 85 C
+   In the conversion run at slow and 85 C of the sign-off run after the bias decoupling, the seventh calibration race lasted 124.8 us, the 64-cycle race timeout, so the controller raised ``error`` and calibrated again, and the first valid code came at 1.914 ms instead of 1.426 ms (the limit is 2 ms). During calibration both ramps carry I_REF, so near the unity code their crossings lie within a few ns of each other. The comparator outputs rise over 50 to 90 ns, so two requests that close rise together. The likely cause, from the undecided race at the fast corner described above (requests 5 ns apart, both rising over 90 ns, both grants low for the rest of the race), is that Gear integration with time steps of several ns damps the latch's regeneration and holds it at its metastable point, where the filter keeps both grants low; the calibration race itself saved no latch nodes. A real latch leaves that point within nanoseconds. The fix still to make is a sharper request edge (an inverter pair at each comparator output), so that a lead of a few ns reaches the latch as a whole edge and is resolved in small steps.

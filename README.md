@@ -19,27 +19,29 @@ A reference current I_REF charges the fixed capacitor C_REF, and the difference 
 
 ## Results
 
-All figures below are from schematic simulations in ngspice (no layout is drawn yet), from the `signoff run` of this revision unless a row says otherwise. Limits are the specification's.
+All figures below are from schematic simulations in ngspice (no layout is drawn yet), from the clean-clone `.ci/run` of commit a4f8cc0 (its `signoff run`), unless a row says otherwise. It has the same circuits, benches and sign-off rows as this commit, which changes only documentation, a comment in simtherm.toml and the wording of reasons in the pending list. Limits are the specification's.
 
 | row | limit | tt 27 °C | tt -40 / 85 °C | slow -40 / 85 °C | fast -40 / 85 °C | bench |
 |---|---|---|---|---|---|---|
-| start-up to first valid code | ≤ 2.0 ms | 1.262 ms | 1.252 / 1.244 ms | 1.446 / 1.426 ms | 1.100 / 1.098 ms | conversion |
+| start-up to first valid code | ≤ 2.0 ms | 1.262 ms | 1.252 / 1.244 ms | 1.446 / 1.914 ms (see below) | 1.100 / 1.098 ms | conversion |
 | code − 960·I_SUB/I_REF (typical) | ±3 LSB | −0.27 LSB | | | | conversion |
-| code − 960·I_SUB/I_REF (corners) | ±6 LSB | | −0.17 / −1.15 LSB | −0.16 / 0.64 LSB | −0.24 / 2.05 LSB | conversion |
-| output code | 0 to 1023 | 523 | 177 / 829 | 172 / 826 | 183 / 838 | conversion |
-| unity code u (before calibration, u − 960) | printed | −1 | 0 / −1 | −1 / −1 | 0 / −1 | conversion |
-| supply shift, 1.62 to 1.98 V | ±2 LSB | 1 LSB | | 0 LSB (-40 °C) | 0 LSB (85 °C) | supply |
-| half current, code − 960 after calibration | ±2 LSB, 10 samples | −17 to 7 LSB (missed) | | −4 to 3 LSB in the first 8 samples at −40 °C | | half_ref |
-| unity code u − 960 before calibration, mismatch samples | printed | −21 to 63 LSB | | −26 to 63 LSB | | half_ref |
-| ripple shift, 100 mV at 1 MHz, worst of 8 phases | ±3 LSB | still running when this table was written | | still running | −3 LSB at 85 °C (each phase: −2 −2 −1 −1 −1 0 −3 −2) | ripple |
+| code − 960·I_SUB/I_REF (corners) | ±6 LSB | | −0.17 / −0.15 LSB | −0.16 / 0.64 LSB | −0.24 / 2.05 LSB | conversion |
+| output code | 0 to 1023 | 523 | 177 / 830 | 172 / 826 | 183 / 838 | conversion |
+| unity code u (before calibration, u − 960) | printed | −1 | −1 / −2 | −1 / −1 | 0 / −1 | conversion |
+| supply shift, 1.62 to 1.98 V | ±2 LSB | 1 LSB | | 0 LSB (-40 °C) | 2 LSB (85 °C) | supply |
+| half current, code − 960 after calibration | ±2 LSB, 10 samples | −2 to 6 LSB in 8 samples; samples 1 and 6 gave no value (missed) | | −1 to 5 LSB (-40 °C, missed) | | half_ref |
+| unity code u − 960 before calibration, mismatch samples | printed | −17 to 62 LSB (8 samples) | | −16 to 59 LSB | | half_ref |
+| ripple shift, 100 mV at 1 MHz, worst of 8 phases | ±3 LSB | 3 LSB (each phase: 1 3 1 1 1 1 0 1) | | 1 LSB at -40 °C (1 at every phase) | 12 LSB at 85 °C (0 −2 −1 12 −2 −2 −2 −2; missed) | ripple |
 
-Block rows, from `signoff sim` runs of the same schematics at each corner's own supply and temperature (the bias figures at -40 and 85 °C):
+At slow and 85 °C the seventh calibration race ran into the 64-cycle race timeout, so the controller calibrated again and the first code came at 1.914 ms instead of about 1.43 ms. Half_ref sample 1 at tt gave no code in half mode within its 3 ms run, and sample 6 did not finish within signoff's 30-minute limit. The design notes describe the undecided arbiter races behind the timeout, and the wrong race behind the 12 LSB ripple shift.
+
+Block rows, from the same run, at each corner's own supply and at -40 and 85 °C where the bench sweeps temperature:
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| least bias branch current | ≥ 50 nA (project goal 59 nA) | 73.8 nA | 64.1 nA | 87.0 nA | bias |
-| OTA loop phase margin, -40 / 27 / 85 °C | ≥ 45° | 66.9 / 75.1 / 79.9° | 69.1 / 78.4 / 83.3° | 64.4 / 71.6 / 76.0° | ota_loop |
-| PTAT start-up to 1%, -40 / 27 / 85 °C | ≤ 250 µs | 100.6 / 100.5 / 100.4 µs | 104.7 / 100.8 / 100.8 µs | 100.5 / 100.4 / 100.3 µs | ptat_start |
+| least bias branch current, -40 / 85 °C | ≥ 50 nA (project goal 59 nA) | 76.0 / 73.8 nA | 65.9 / 64.1 nA | 89.5 / 87.0 nA | bias |
+| OTA loop phase margin, -40 / 85 °C | ≥ 45° | 67.0 / 79.9° | 69.2 / 83.3° | 64.6 / 76.0° | ota_loop |
+| PTAT start-up to 1%, -40 / 85 °C | ≤ 250 µs | 103.3 / 101.8 µs | 111.0 / 104.6 µs | 102.0 / 101.3 µs | ptat_start |
 | 960·I_SUB/I_REF shift, 1.62 to 1.98 V (project row) | ±0.5 LSB | 0.060 | 0.119 | 0.138 | line |
 | fixed ramp_dac capacitance p (project row) | 5.5 to 7.5 LSB | 6.49 LSB | 5.81 LSB | 7.23 LSB | cap_array |
 | comparator tail headroom at VTH (project row) | ≥ 100 mV | 799 mV | 405 mV | 1131 mV | comparator |
@@ -60,17 +62,17 @@ make check    # the project's own tests: readout of the benches, controller smok
 
 Every whole-circuit deck runs the controller inside ngspice through d_cosim and Icarus, with the core, the kit's buffer cells between them, and the clock and threshold through 10 kΩ with 5 ns edges. Gear integration and a maximum step of 100 ns are used throughout, because larger steps let the simulated comparator delays wander between races. The clock edges and the 18 buffer cells set about 45 time points per clock cycle, which makes a whole-circuit run cost several CPU-minutes.
 
-Wall time of one run of each bench at tt, measured in the `signoff run` of this revision with eight runs sharing eight cores:
+Wall time of one run of each bench at tt, from the run directories of the clean-clone `.ci/run` of commit a4f8cc0, with eight runs sharing eight cores:
 
 | bench | simulated | wall time of one run |
 |---|---|---|
-| conversion | 1.26 ms, power-up to the first valid code | 9.8 min |
-| supply | 2.2 ms, three conversions | 15 min |
-| half_ref | 1.6 ms, first code in half mode | 9 to 11 min |
-| ripple | 5 ms, nine conversions under 1 MHz ripple | about 55 min |
+| conversion | 1.26 ms, power-up to the first valid code | 10 min |
+| supply | 2.2 ms, three conversions | 17 min |
+| half_ref | 1.6 ms, first code in half mode | 13 min |
+| ripple | 5.0 ms, nine conversions, eight of them under 1 MHz ripple | 71 min |
 | bias, ota_loop, ptat_start, line, cap_array, comparator | block benches of 12 to 400 us | under 1 min each |
 
-A whole `signoff run` takes a little over an hour on eight cores, most of it in the twenty half_ref samples and the three ripple runs.
+That `.ci/run` took 88.5 minutes on eight cores, against an aim of 30; the three ripple runs, which start about 10 minutes in, end it.
 
 ## Files
 
