@@ -19,7 +19,7 @@ A reference current I_REF charges the fixed capacitor C_REF, and the difference 
 
 ## Results
 
-All figures below are from schematic simulations in ngspice (no layout is drawn yet), from the clean-clone `.ci/run` of commit a4f8cc0 (its `signoff run`), unless a row says otherwise. It has the same circuits, benches and sign-off rows as this commit, which changes only documentation, a comment in simtherm.toml and the wording of reasons in the pending list. Limits are the specification's.
+All figures below are from schematic simulations in ngspice (no layout is drawn yet), from the clean-clone `.ci/run` of commit a4f8cc0 (its `signoff run`), unless a row says otherwise. It has the same circuits, benches and sign-off rows as this commit, which changes only documentation, the order of the bench entries in simtherm.toml (signoff schedules runs by the rows, not by that order) and the wording of reasons in the pending list. Limits are the specification's.
 
 | row | limit | tt 27 °C | tt -40 / 85 °C | slow -40 / 85 °C | fast -40 / 85 °C | bench |
 |---|---|---|---|---|---|---|
