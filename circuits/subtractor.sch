@@ -112,31 +112,31 @@ C {devices/lab_pin.sym} 1820 1170 0 1 {name=l69 lab=cal_b}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l71 lab=cal}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=Min_ref L=0.5 W=100 nf=1 mult=64 ad=29.0 pd=200.58 as=29.0 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=Min_ref L=1 W=100 nf=1 mult=32 ad=29.0 pd=200.58 as=29.0 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l73 lab=mid_in_ref}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l74 lab=VDD}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l75 lab=gate_ref}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l76 lab=VDD}
-T {IC 0.005 at I_REF, fast 85 C} 40 1430 0 0 0.15 0.15 {}
+T {IC 0.02 at I_REF, fast 85 C} 40 1430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1500 0 0 {name=Mcas_in_ref L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1530 0 1 {name=l77 lab=gate_ref}
 C {devices/lab_pin.sym} 380 1470 0 1 {name=l78 lab=mid_in_ref}
 C {devices/lab_pin.sym} 340 1500 0 0 {name=l79 lab=vpc_ptat}
 C {devices/lab_pin.sym} 380 1500 0 1 {name=l80 lab=VDD}
 T {as the output cascode, so diode and output see the same drain voltage} 400 1430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1500 0 0 {name=Mout_ref L=0.5 W=100 nf=1 mult=64 ad=29.0 pd=200.58 as=29.0 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1500 0 0 {name=Mout_ref L=1 W=100 nf=1 mult=32 ad=29.0 pd=200.58 as=29.0 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1530 0 1 {name=l81 lab=mid_out_ref}
 C {devices/lab_pin.sym} 740 1470 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 700 1500 0 0 {name=l83 lab=gate_ref}
 C {devices/lab_pin.sym} 740 1500 0 1 {name=l84 lab=VDD}
-T {3200 um2 each, their VTH mismatch sets the unity spread} 760 1430 0 0 0.15 0.15 {}
+T {3200 um2 each, their VTH mismatch sets the unity spread. Length rather than fingers, so ramp_dac settles faster after cal} 760 1430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 1500 0 0 {name=Mcas_out_ref L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1530 0 1 {name=l85 lab=ramp_ref}
 C {devices/lab_pin.sym} 1100 1470 0 1 {name=l86 lab=mid_out_ref}
 C {devices/lab_pin.sym} 1060 1500 0 0 {name=l87 lab=vpc_ptat}
 C {devices/lab_pin.sym} 1100 1500 0 1 {name=l88 lab=VDD}
 T {kept small, its drain is the ramp} 1120 1430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=Min_dac L=0.5 W=100 nf=1 mult=64 ad=29.0 pd=200.58 as=29.0 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=Min_dac L=1 W=100 nf=1 mult=32 ad=29.0 pd=200.58 as=29.0 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l89 lab=mid_in_dac}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l90 lab=VDD}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l91 lab=gate_dac}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 380 1830 0 1 {name=l93 lab=gate_dac}
 C {devices/lab_pin.sym} 380 1770 0 1 {name=l94 lab=mid_in_dac}
 C {devices/lab_pin.sym} 340 1800 0 0 {name=l95 lab=cas_in_dac}
 C {devices/lab_pin.sym} 380 1800 0 1 {name=l96 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1800 0 0 {name=Mout_dac L=0.5 W=100 nf=1 mult=64 ad=29.0 pd=200.58 as=29.0 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1800 0 0 {name=Mout_dac L=1 W=100 nf=1 mult=32 ad=29.0 pd=200.58 as=29.0 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1830 0 1 {name=l97 lab=mid_out_dac}
 C {devices/lab_pin.sym} 740 1770 0 1 {name=l98 lab=VDD}
 C {devices/lab_pin.sym} 700 1800 0 0 {name=l99 lab=gate_dac}
