@@ -21,7 +21,7 @@ The plan was reviewed against the specification by reading only, before any circ
      - calibration_unity at tt and slow over 10 seeds
    * - The first conversion after calibration is wrong at slow -40 C, because the ramp_dac source's large gate settles from I_REF to I_SUB for 0.4 to 0.9 ms.
      - serious
-     - The controller waits 32 cycles after any change of ``cal`` or ``half``, and the ramp source's gate is sized to settle to 0.05% within that wait.
+     - The controller waits 48 cycles (96 us) after any change of ``cal`` or ``half``, and the ramp source's gate is sized to settle to 0.05% within that wait (85 us at most over the 10 mismatch samples at slow, with the 3200 um2 mirrors).
      - start_up_time and function_corners at slow -40 C, half_ref
    * - A standard PMOS input pair has no headroom at 1.62 V and -40 C (VDD - VTH is 1.02 V, the pfet_01v8 threshold about 1.1 V). The same holds for a PMOS-input OTA around VBE and for stacked-diode cascodes.
      - serious

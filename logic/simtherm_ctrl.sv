@@ -30,7 +30,8 @@ module simtherm_ctrl #(
 );
 
   localparam int BiasCycles = 100;
-  localparam int SettleCycles = 32;
+  // ramp_dac settles to 0.05% in up to 85 us at slow after cal falls (3200 um2 mirrors)
+  localparam int SettleCycles = 48;
   localparam int PrepCycles = 3;
   localparam int RaceCycles = 64;
   localparam int TieCycles = 5;

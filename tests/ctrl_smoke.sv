@@ -174,7 +174,7 @@ module ctrl_smoke;
       releases++;
       release_cycle = cycle;
       if (releases == 1) check(cycle - reset_cycle >= 100, "bias wait shorter than 100 cycles");
-      if (cycle - mode_cycle < 32) check(1'b0, "release within 32 cycles of a change of cal or half");
+      if (cycle - mode_cycle < 48) check(1'b0, "release within 48 cycles of a change of cal or half");
       if (cycle - dac_cycle < 3) check(1'b0, "trial code on dac for less than 3 cycles");
       if (cycle - valid_cycle < 2) check(1'b0, "release within 2 cycles of valid");
       if (cal && half) half_conversion = 1'b1;
