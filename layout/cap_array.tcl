@@ -10,6 +10,7 @@ set pitch_x 7.2
 set strip 3.2
 set gap 1.0
 set pitch_y [expr {2*$unit + $strip + $gap}]
+set middle_y [expr {4*$pitch_y - $gap/2.0}]
 set cap_x 0.455
 set island_y 1.6
 
@@ -81,18 +82,25 @@ proc ldummy {x size} {
     lvia3 $via $mid
 }
 
-# plate track under the row's caps, made on first use
+# Plate track under the row's caps, made on first use. The middle rows share theirs, centred
+# on the gap between the two rows, so that each bit there needs only one track.
 proc track {signal x} {
-    global frame row tracks
-    set key "$row,$signal"
+    global frame row tracks middle_y
+    lassign $frame ox oy sx sy
+    set group [expr {$row in {7 8} ? "middle" : $row}]
+    set key "$group,$signal"
     if {![dict exists $tracks $key]} {
-        set index [llength [dict keys [dict filter $tracks key "$row,*"]]]
-        set y [expr {-0.7 - 0.4*$index}]
-        dict set tracks $key [list [lindex [at 0 $y] 1] [lindex [at $x 0] 0] $y]
+        set index [llength [dict keys [dict filter $tracks key "$group,*"]]]
+        if {$group eq "middle"} {
+            set gy [expr {$middle_y + 1.2*(($index + 1)/2)*($index % 2 ? -1 : 1)}]
+        } else {
+            set gy [lindex [at 0 [expr {-0.7 - 0.4*$index}]] 1]
+        }
+        dict set tracks $key [list $gy [lindex [at $x 0] 0]]
     }
-    lassign [dict get $tracks $key] gy xmin y
-    dict set tracks $key [list $gy [expr {min($xmin, [lindex [at $x 0] 0])}] $y]
-    return $y
+    lassign [dict get $tracks $key] gy xmin
+    dict set tracks $key [list $gy [expr {min($xmin, [lindex [at $x 0] 0])}]]
+    return [expr {($gy - $oy)/$sy}]
 }
 proc stub {x signal top} {
     set y [track $signal $x]
@@ -111,19 +119,22 @@ proc plate {x signal} {
 }
 
 # --- placement ---
-# C_REF and bits 9 and 8 are point-symmetric about the centre. Bits 7 to 4 fill a row from
-# the bank's end, or the column next to it, so that no plate track runs past many other units:
-# a track costs about 0.2 fF/um, far more than any gradient across the array. Bits 3 to 0 sit
-# in the bank beside their own switches, since a plate track to the array would cost bit 0
-# more than its whole capacitance.
+# Every bit is point-symmetric about the array's centre. C_REF, bit 9 and bit 8 fill whole rows.
+# Bits 7 to 3 share the two middle rows, row 8 mirroring row 7, with the smallest bits nearest
+# the centre; bit 3 is two half-size units. Even on one shared track, the plate wiring of a
+# small bit weighs 2 to 3 LSB, so the units of bits 8 to 3 are trimmed until each bit, wiring
+# included, weighs as much per unit as bit 9. The sides come from the step errors of the
+# extracted array at tt. Bits 2 to 0 are lighter than any track into the array, so they stay in
+# the bank beside their switches.
+set middle {7 7 7 7 6 6 5 3 4 5 6 6 7 7 7 7}
+set side {9 6.29 8 6.285 7 6.255 6 6.225 5 6.14 4 5.975 3 3.92}
 proc kind {r c} {
-    global ref_cells
-    if {$c == 16 && $r in {7 8}} { return d4 }
+    global ref_cells middle
     if {$c < 0 || $c > 15 || $r < 0 || $r > 15} { return dummy }
     if {$r in {4 5 10 11}} { return d9 }
     if {$r in {6 9}} { return d8 }
-    if {$r == 8} { return d7 }
-    if {$r == 7} { return [expr {$c >= 12 ? "d5" : ($c >= 4 ? "d6" : "dummy")}] }
+    if {$r == 7} { return d[lindex $middle $c] }
+    if {$r == 8} { return d[lindex $middle [expr {15 - $c}]] }
     return [expr {[dict exists $ref_cells $r,$c] ? "ref" : "dummy"}]
 }
 
@@ -163,8 +174,9 @@ for {set r -1} {$r <= 16} {incr r} {
                 plate 1.075 plate_ref
             }
             d? {
-                lcap $cap_x $unit
-                plate 1.075 plate[string index [kind $r $c] 1]
+                set bit [string index [kind $r $c] 1]
+                lcap $cap_x [dict get $side $bit]
+                plate 1.075 plate$bit
             }
         }
     }
@@ -213,6 +225,25 @@ foreach key [dict keys $tracks] {
     lvia1 $xt $y
     dict lappend trunk_ys $signal $y
     lappend busy $y
+}
+
+# VSS shields between the shared tracks, tied up to the sheet between columns. Unshielded, the
+# tracks coupled neighbouring bits by up to 11 fF, which no trim takes out: a coupling between
+# two plates counts at some code steps and not at others.
+set ys {}
+set west $right
+foreach key [dict keys $tracks "middle,*"] {
+    lassign [dict get $tracks $key] y xmin
+    lappend ys $y
+    set west [expr {min($west, $xmin)}]
+}
+set ys [lsort -real $ys]
+foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
+    set y [expr {($low + $high)/2.0}]
+    rect m2 [expr {$west - 0.19}] [expr {$y - 0.07}] [expr {$right - 0.4}] [expr {$y + 0.07}]
+    for {set c 1} {$c <= $columns} {incr c} {
+        if {$c*$pitch_x > $west} { lvia2 [expr {$c*$pitch_x}] $y }
+    }
 }
 
 # --- switch bank ---
@@ -375,7 +406,7 @@ set groups [list \
     ramp_dac dac2 dac2_n plate2 1 0.3 {7.5} \
     ramp_dac dac1 dac1_n plate1 1 0.6 {7.5} \
     ramp_dac dac0 dac0_n plate0 1 1.2 {7.5}]
-set own {plate3 6.29 plate2 4.33 plate1 2.85 plate0 1.45}
+set own {plate2 4.33 plate1 2.85 plate0 1.45}
 set index 0
 foreach {ramp on off plate n length rows} $groups {
     foreach r $rows {
