@@ -7,7 +7,7 @@ CELLS := ptat_core iref_gen subtractor cap_array comparator arbiter
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists sim check tools signoff clean crossings temperatures model-checks
+.PHONY: all netlists sim check tools signoff clean crossings temperatures model-checks steps
 
 all: netlists logic layout
 
@@ -36,7 +36,8 @@ signoff: all
 	signoff run signoff/simtherm.toml
 
 # Outside CI: block benches at the crossings of the ranges, conversions between
-# the temperature ends, and the block benches with ngspice's model checks on.
+# the temperature ends, the array's major steps, and the block benches with
+# ngspice's model checks on.
 CROSSINGS := ff_low_supply ss_passives_low ff_passives_high
 CROSSING_BENCHES := bias ota_loop ptat_start line comparator cap_array
 
@@ -52,6 +53,15 @@ temperatures: all
 	for corner in tt slow fast; do \
 	  signoff sim signoff/simtherm.toml conversion --corner $$corner --at temp=0,50 -j 2 --out build/temperatures/$$corner \
 	    > build/temperatures/$$corner.log 2>&1; grep -E '^conversion' build/temperatures/$$corner.log; \
+	done
+
+# major-step errors of the extracted array at tt, slow and fast
+steps: all
+	@mkdir -p build/steps
+	$(PYTHON) benches/steps/steps.py build/steps/steps.sp
+	for corner in tt slow fast; do \
+	  signoff sim benches/steps/steps.toml steps --corner $$corner --out build/steps/$$corner > build/steps/$$corner.log 2>&1 || exit 1; \
+	  echo $$corner; grep -h '^step\|^p_lsb' build/steps/$$corner/spec/steps/*/run.log; \
 	done
 
 model-checks: all

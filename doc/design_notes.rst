@@ -73,13 +73,16 @@ Ramp combs through the capacitor array
    The first drawing put each unit's bit switch and pull-down under the unit, with ramp_dac and ramp_ref combs running through the array. The combs were about 600 um long and p came to 12.3 LSB. Each unit still has its own minimum switch, but the switches sit in a bank beside the array, grouped by plate net with shared ramp contacts, so ramp_dac touches only the bank. p is now 6.13 LSB at tt in the array bench (6.41 with the comparators in the cap_array bench), against 6.49 on the schematic.
 
 Plate wiring of the small bits
-   With the units of every bit placed point-symmetric about the array's centre, the plate tracks of the small bits (about 0.2 fF/um) added 2 to 4 LSB of error at the major code steps of the extracted DAC. C_REF and bits 9 and 8 stay point-symmetric. Bits 7 to 4 each fill a row from the bank's end, and bits 3 to 0 sit in the bank beside their switches. The worst step errors are now +0.95 LSB at code 16 and -0.72 LSB at code 128 at tt (+1.13 and -0.81 at fast). These bits are not in common centroid, which is listed as open.
+   With the units of every bit placed point-symmetric about the array's centre, the plate tracks of the small bits (about 0.2 fF/um) added 2 to 4 LSB of error at the major code steps. Unshielded and side by side, those tracks also coupled neighbouring bits by up to 11 fF, which no trim can take out, and a first shielded layout with a track for each row still left -1.56 LSB at fast (code 256) and +1.32 LSB at slow (code 512). Bits 7 to 3 now share the two middle rows, row 8 mirroring row 7, with the smallest bits nearest the centre and bit 3 as two half-size units. Each of these bits has one plate track in the gap between the rows, with VSS shields between the tracks, and the units of bits 8 to 3 are trimmed (sides from 6.285 down to 3.92 um) so that each bit, wiring included, weighs as much per unit as bit 9. Bits 2 to 0 are smaller than one unit and stay in the switch bank, since any track into the array (about 13 fF) would outweigh them. ``make steps`` charges 20 extracted arrays (codes 0, 1023, 2^b and 2^b - 1) from constant currents and reads the major-step errors, at commit 2ad5a69 within 0.23 LSB at tt. The wiring does not follow the MIM corners, so -0.95 LSB is left at fast (code 256) and +0.83 LSB at slow (code 512), against +1.11 and +0.79 before.
 
 C_REF on the drawn array
    With 120 units the extracted array read reference_ratio of about 968 LSB at tt, because the ramp_ref wiring adds to C_REF. C_REF now has 119 units, which gives 960.87 at tt, 959.89 at slow and 961.98 at fast.
 
 Ramp-source mismatch that calibration cannot see
    The first cut's ramp-source copies (4 x W=1 L=8 NMOS) and PMOS output mirrors sat in moderate inversion, so their ratio moved with current and calibration at I_REF did not hold at I_REF/2. The PMOS mirrors are now 32 x W=100 L=0.5 each (1600 um2, inversion coefficient 0.010 at I_REF at fast and 85 C). In calibration, ``cal`` joins the gate of the ramp_dac mirror to the gate of the ramp_ref mirror and turns off the ramp_dac diode through its cascode gate, so the unity ratio and its shift at half current depend only on the two output devices. The NMOS copy that feeds I_REF to the mirrors must keep iref_gen's unit, so it stays in moderate inversion, and its error is shared by both ramps. An intermediate size of 16 x W=100 L=1 gave a ratio shift of sigma 0.144 LSB at tt and 0.325 at slow. The mismatch bench now reads sigma 0.089 at tt and 0.252 at slow over 10 samples (limit 0.5).
+
+Unity spread of the ramp sources over its budget
+   The kit models the mismatch of pfet_01v8 as a threshold shift alone, 5.856 mV um / sqrt(W L mult) a device, the same in every bin and at every length, so no length or bin gives less mismatch for the same area. In calibration the unity code sees only Mout_ref against Mout_dac, at about 27 LSB a millivolt at tt and 31 at slow (a 1 mV source in series with each gate, mismatch off); the output cascodes add about 0.4 LSB and nothing in iref_gen counts, since its copy feeds both ramps. At 1600 um2 each that predicts a sigma of 5.6 LSB at tt and 6.3 at slow, and the 10 samples read 6.33 and 7.18. Doubling the fingers to 64 x W=100 L=0.5 gave 4.59 and 5.38 LSB (4.04 and 4.74 by analysis) with a ratio shift of sigma 0.09 and 0.24 LSB, but ramp_dac then needed 58 to 101 us at slow to settle to 0.05% after ``cal`` fell. The same 3200 um2 built by length, 32 x W=100 L=1 for both diodes and both outputs, reads 4.43 LSB at tt and 4.89 at slow (3.88 and 4.29 by analysis), with a ratio shift of 0.13 and 0.34 LSB. The longer outputs shield the ratio from the cascodes, and ramp_dac settles in 27 to 32 us at tt and 36 to 85 us at slow, longest where I_SUB is lowest (about 25 nA). That is beyond the controller's 64 us wait for some samples, so the controller now waits 48 cycles (96 us) after any change of ``cal`` or ``half``, which adds 32 us to the start-up. The instance names and their order are unchanged, so every device keeps its draw, and the sampled sigma stays 13% above the analytic one in all three sizes. Mismatch bench runs at tt and slow, commits 895acf3 and adfe051.
 
 I_SUB copy disturbed by its own switch
    With the copy's gate held at VSS during calibration, reconnecting it to isub shared charge and pulled isub down. ramp_dac then ran 33% below its final current 16 us after ``cal`` fell, and reached 0.05% only after about 50 us at slow -40 C. The copy now conducts all the time, and NMOS switches steer its output to the mirror or to VDD.
@@ -194,3 +197,6 @@ Late request met a floating stack node
 
 Device bypass for speed
    ``.option bypass=1`` skips a device's evaluation while its terminal voltages change by less than the tolerances. Side by side with the clamped arbiter, it cut a conversion from 462 to 326 CPU-s at tt and from 421 to 301 at fast 85 C, at the same number of time points. It was not taken: at fast and -40 C it moved 960 I_SUB/I_REF to 186.52 (184.49 in the CI run of c6bbf3e without it), most likely because a weak-inversion current moves by about 3% per mV, which the voltage tolerances let pass unevaluated, and with it the tt, -40 C deck flipped the latch in two races (578 and 1256 us). KLU in place of the sparse solver took 8% less CPU over the first 250 us of the same deck with the same time points, but in the clean-clone CI run of 39074ce two of the ten half_ref samples at tt (5 and 7) stopped in their initial operating point with "6.37472e+166, 2 out of range for ^" in the body B-source of an iref_gen resistor (the kit's res_xhigh_po model), an ngspice error that voids a run. The same deck with the sparse solver passes that operating point, so every simulation names the sparse solver again, and that CI run was stopped.
+
+MIM units kept apart by the extraction
+   Magic's ext2spice merges the array's parallel switches but keeps every MIM unit apart, 346 in all with 97 dummies whose plates are both on VSS, and each unit brings two internal nodes from the kit's subcircuit. ``layout/merge_caps.py`` now joins the units of each net pair and size into one instance with ``mf`` and ``m``, so mismatch still draws the sigma of all its units, and drops the shorted dummies. The array keeps 11 units, and signoff/cap_array.toml still ends in SIGNOFF PASS. Side by side, the first 300 us of the conversion deck at tt and -40 C took 47.2 CPU-s against 55.9 with the same 6916 time points and 16816 iterations, and the fast conversions gave the same codes (183 and 840) as the clean-clone CI run of 6878143.
