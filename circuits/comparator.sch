@@ -43,13 +43,13 @@ C {devices/lab_pin.sym} 380 330 0 1 {name=l21 lab=o1}
 C {devices/lab_pin.sym} 380 270 0 1 {name=l22 lab=tail}
 C {devices/lab_pin.sym} 340 300 0 0 {name=l23 lab=inn}
 C {devices/lab_pin.sym} 380 300 0 1 {name=l24 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=M3 L=1 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 300 0 0 {name=M3 L=0.5 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 270 0 1 {name=l25 lab=d1}
 C {devices/lab_pin.sym} 740 330 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l27 lab=d1}
 C {devices/lab_pin.sym} 740 300 0 1 {name=l28 lab=VSS}
-T {wide, so d1 sits below the tail even with the ramp at 0 V: M1 then follows the ramp and its gate charge stays out of p} 760 230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 300 0 0 {name=M4 L=1 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {LVT and wide, so d1 stays below the gate plus |VTH| of M1 with the ramp at 0 V even at ff 85 C. M1 then follows the ramp and its gate charge stays out of p} 760 230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 300 0 0 {name=M4 L=0.5 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 270 0 1 {name=l29 lab=o1}
 C {devices/lab_pin.sym} 1100 330 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 1060 300 0 0 {name=l31 lab=d1}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l41 lab=nbias}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l43 lab=nbias}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l44 lab=VSS}
-T {three PTAT quarter units, mirrored a quarter wider into tail2 because M6 runs with little drain voltage} 40 830 0 0 0.15 0.15 {}
+T {three PTAT quarter units, mirrored a quarter wider into tail2 for margin over the 59 nA floor} 40 830 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 900 0 0 {name=M6 L=4 W=1.25 nf=1 mult=1 ad=0.3625 pd=3.08 as=0.3625 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 870 0 1 {name=l45 lab=tail2}
 C {devices/lab_pin.sym} 380 930 0 1 {name=l46 lab=VSS}
@@ -79,13 +79,13 @@ C {devices/lab_pin.sym} 380 900 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 900 0 0 {name=M7 L=0.5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 870 0 1 {name=l49 lab=o2}
 C {devices/lab_pin.sym} 740 930 0 1 {name=l50 lab=tail2}
-C {devices/lab_pin.sym} 700 900 0 0 {name=l51 lab=o1}
+C {devices/lab_pin.sym} 700 900 0 0 {name=l51 lab=o1_shift}
 C {devices/lab_pin.sym} 740 900 0 1 {name=l52 lab=VSS}
-T {LVT pair, so tail2 keeps headroom with d1 held low} 760 830 0 0 0.15 0.15 {}
+T {LVT pair on the shifted copies of o1 and d1} 760 830 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 900 0 0 {name=M8 L=0.5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 870 0 1 {name=l53 lab=dm}
 C {devices/lab_pin.sym} 1100 930 0 1 {name=l54 lab=tail2}
-C {devices/lab_pin.sym} 1060 900 0 0 {name=l55 lab=d1}
+C {devices/lab_pin.sym} 1060 900 0 0 {name=l55 lab=d1_shift}
 C {devices/lab_pin.sym} 1100 900 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 900 0 0 {name=M9 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 930 0 1 {name=l57 lab=o2}
@@ -129,3 +129,36 @@ C {devices/lab_pin.sym} 1820 1170 0 1 {name=l85 lab=out}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l86 lab=VSS}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l87 lab=x2}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l88 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MS1 L=8 W=0.84 nf=1 mult=3 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l89 lab=d1_shift_mid}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l90 lab=VDD}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l91 lab=vp_ptat}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l92 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1500 0 0 {name=MS1c L=2 W=1 nf=1 mult=3 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1530 0 1 {name=l93 lab=d1_shift}
+C {devices/lab_pin.sym} 380 1470 0 1 {name=l94 lab=d1_shift_mid}
+C {devices/lab_pin.sym} 340 1500 0 0 {name=l95 lab=vpc_ptat}
+C {devices/lab_pin.sym} 380 1500 0 1 {name=l96 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1500 0 0 {name=MS2 L=8 W=0.84 nf=1 mult=3 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 1530 0 1 {name=l97 lab=o1_shift_mid}
+C {devices/lab_pin.sym} 740 1470 0 1 {name=l98 lab=VDD}
+C {devices/lab_pin.sym} 700 1500 0 0 {name=l99 lab=vp_ptat}
+C {devices/lab_pin.sym} 740 1500 0 1 {name=l100 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1500 0 0 {name=MS2c L=2 W=1 nf=1 mult=3 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1530 0 1 {name=l101 lab=o1_shift}
+C {devices/lab_pin.sym} 1100 1470 0 1 {name=l102 lab=o1_shift_mid}
+C {devices/lab_pin.sym} 1060 1500 0 0 {name=l103 lab=vpc_ptat}
+C {devices/lab_pin.sym} 1100 1500 0 1 {name=l104 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1500 0 0 {name=MF1 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1530 0 1 {name=l105 lab=VSS}
+C {devices/lab_pin.sym} 1460 1470 0 1 {name=l106 lab=d1_shift}
+C {devices/lab_pin.sym} 1420 1500 0 0 {name=l107 lab=d1}
+C {devices/lab_pin.sym} 1460 1500 0 1 {name=l108 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1500 0 0 {name=MF2 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1530 0 1 {name=l109 lab=VSS}
+C {devices/lab_pin.sym} 1820 1470 0 1 {name=l110 lab=o1_shift}
+C {devices/lab_pin.sym} 1780 1500 0 0 {name=l111 lab=o1}
+C {devices/lab_pin.sym} 1820 1500 0 1 {name=l112 lab=VDD}
+T {three PTAT quarter units for each follower} 40 1430 0 0 0.15 0.15 {}
+T {Wells at VDD and W = 4: with the wells at the sources, or at W = 1, the DC sweep with balanced inputs in the comparator bench fell into gmin stepping at every point and took minutes} 1460 1640 0 0 0.15 0.15 {}
+T {LVT followers lift d1 and o1 by one VSG, so the second stage keeps its tail voltage at every corner with d1 held low} 1460 1430 0 0 0.15 0.15 {}
