@@ -28,6 +28,7 @@ save @m.xiref.xmtop_r.msky130_fd_pr__pfet_01v8[id] @m.xiref.xmtop_diode.msky130_
 save @m.xsub.xmtop_ptat.msky130_fd_pr__pfet_01v8[id] @m.xsub.xmtop_ref.msky130_fd_pr__nfet_01v8[id] @m.xsub.xmtop_sub.msky130_fd_pr__nfet_01v8[id] @m.xsub.xmtop_refcopy.msky130_fd_pr__nfet_01v8[id]
 save @m.xsub.xmcas_in_ref.msky130_fd_pr__pfet_01v8[id] @m.xsub.xmcas_out_ref.msky130_fd_pr__pfet_01v8[id] @m.xsub.xmcas_out_dac.msky130_fd_pr__pfet_01v8[id]
 save @m.xcmp.xmt.msky130_fd_pr__pfet_01v8[id] @m.xcmp.xmb.msky130_fd_pr__pfet_01v8[id] @m.xcmp.xm6.msky130_fd_pr__nfet_01v8[id]
+save @m.xcmp.xms1.msky130_fd_pr__pfet_01v8[id] @m.xcmp.xms2.msky130_fd_pr__pfet_01v8[id]
 tran 200n 300u 0 200n
 
 * operating point at the end of the run
@@ -51,6 +52,8 @@ let i_ramp_ref_na = na*abs(@m.xsub.xmcas_out_ref.msky130_fd_pr__pfet_01v8[id][en
 let i_cmp_tail_na = na*abs(@m.xcmp.xmt.msky130_fd_pr__pfet_01v8[id][end])
 let i_cmp_nbias_na = na*abs(@m.xcmp.xmb.msky130_fd_pr__pfet_01v8[id][end])
 let i_cmp_tail2_na = na*abs(@m.xcmp.xm6.msky130_fd_pr__nfet_01v8[id][end])
+let i_cmp_follow_d1_na = na*abs(@m.xcmp.xms1.msky130_fd_pr__pfet_01v8[id][end])
+let i_cmp_follow_o1_na = na*abs(@m.xcmp.xms2.msky130_fd_pr__pfet_01v8[id][end])
 let i_sub_na = na*abs(@m.xsub.xmtop_sub.msky130_fd_pr__nfet_01v8[id][end])
 let i_ramp_dac_na = na*abs(@m.xsub.xmcas_out_dac.msky130_fd_pr__pfet_01v8[id][end])
 meas tran s_ptat avg i(vdd_ptat) from=290u to=300u
@@ -74,7 +77,7 @@ end
 * Least bias branch. The I_SUB signal path (i_sub_na, i_ramp_dac_na) is the
 * measurand and runs lower at -40 C; the start-up branch carries no static current.
 let i_branch_min_na = 1e9
-foreach branch i_ptat_na i_ptat_r_na i_vpc_bias_na i_pnp_na i_ota_tail_na i_ota_out_na i_ota_load_na i_vbe_na i_ref_na i_vnc_bias_na i_sub_ptat_na i_sub_ref_na i_refcopy_na i_ramp_ref_in_na i_ramp_ref_na i_cmp_tail_na i_cmp_nbias_na i_cmp_tail2_na
+foreach branch i_ptat_na i_ptat_r_na i_vpc_bias_na i_pnp_na i_ota_tail_na i_ota_out_na i_ota_load_na i_vbe_na i_ref_na i_vnc_bias_na i_sub_ptat_na i_sub_ref_na i_refcopy_na i_ramp_ref_in_na i_ramp_ref_na i_cmp_tail_na i_cmp_nbias_na i_cmp_tail2_na i_cmp_follow_d1_na i_cmp_follow_o1_na
   let value = $branch
   echo $branch = $&value
   if value < i_branch_min_na
