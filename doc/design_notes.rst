@@ -99,6 +99,9 @@ Comparator latched by its hysteresis
 Large input pair added to p
    The larger input pair (pfet_01v8_lvt W=10 L=4, 40 um2 a side, against 1 um2 in the first cut) sat in triode at the start of the ramp, with d1 above the tail, and its channel charge moved with the ramp. p rose from 6.5 to 13.7 LSB at tt. Wide first-stage loads (W=40 L=1) hold d1 below the tail. p on the extracted array is now 7.70 LSB at tt, 6.79 at slow and 10.41 at fast (cap_array bench), so the controller takes 7.5 LSB and the fixed_capacitance window moved to 6.5 to 8.5 LSB with its width kept. The fast corner is outside it (see the pending list). Each comparator's input charge from 0 to 0.6 V is worth 10 fF at tt and 27 fF at ff and 85 C.
 
+Input pair in triode at the fast corner
+   With the ramp at 0 V the comparator's first-stage loads (nfet_01v8 W=40 L=1) held d1 at 0.34 V at ff and 85 C, where the LVT input pair's threshold is only 0.25 V. M1 then sat deep in triode (28 mV across it against a saturation voltage of 131 mV), and 52 fF of its gate-drain capacitance moved with the ramp, while at slow it was saturated with 164 mV. p read 7.69, 6.78 and 10.37 LSB at tt, slow and fast, so the fast corner missed its window. LVT loads of the same size lowered d1 by about 0.1 V and gave 7.48, 6.77 and 8.82 LSB, still a miss, and since tail2 sits one VGS of M8 below d1, it fell to about 10 mV at slow and -40 C and that branch carried 58.4 nA, under the 59 nA goal, so that change was dropped. The second stage now reads d1 and o1 through LVT PMOS followers (W=4 L=1, wells at VDD) on three PTAT units each, and the loads are nfet_01v8_lvt W=160 L=0.5, which hold d1 at 0.17 V at ff and 85 C and keep M1 saturated at every corner. p on the extracted array reads 7.45, 6.76 and 8.45 LSB at tt, slow and fast (commit aeb68b3 with the array of 2ad5a69), inside the 6.5 to 8.5 window around the controller's 7.5. Most of the remaining spread comes from the switch drains and wiring, which do not follow the MIM capacitance. The comparator is 0.3 to 0.5 us slower, draws about 200 nA more before the crossing, and the follower branches carry 61.3 nA at slow and -40 C, the least of the bias bench. The input pair is unchanged, and by analysis the loads and followers raise the input offset from about 2.55 to 2.60 mV.
+
 Comparator second stage dead before the crossing
    A common-source second stage left its PTAT load in triode with o2 at VDD, carrying no current until the comparator fired. That broke the 50 nA floor and kicked vpc_ptat at every crossing. The second stage is now an LVT NMOS differential pair whose tail always conducts, from three PTAT units (61 nA at slow -40 C).
 
