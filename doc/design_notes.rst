@@ -205,4 +205,4 @@ MIM units kept apart by the extraction
    Magic's ext2spice merges the array's parallel switches but keeps every MIM unit apart, 346 in all with 97 dummies whose plates are both on VSS, and each unit brings two internal nodes from the kit's subcircuit. ``layout/merge_caps.py`` now joins the units of each net pair and size into one instance with ``mf`` and ``m``, so mismatch still draws the sigma of all its units, and drops the shorted dummies. The array keeps 11 units, and signoff/cap_array.toml still ends in SIGNOFF PASS. Side by side, the first 300 us of the conversion deck at tt and -40 C took 47.2 CPU-s against 55.9 with the same 6916 time points and 16816 iterations, and the fast conversions gave the same codes (183 and 840) as the clean-clone CI run of 6878143.
 
 Charge tolerance at its default
-   chgtol=1e-16 makes the time step follow every node of a fraction of a femtocoulomb, most of all after each ripple edge. Side by side on a scratch copy of the slow ripple deck with the ripple switched on at 250 us, the default 1e-14 took 4234 time points and 47.2 CPU-s to 250 us against 5196 and 55.0, and 4387 points and 62 CPU-s for the next 100 us of ripple against 7666 and 101. On the design of commit bfaa460 (6878143 with the array's MIM units merged), CI's seven conversions, its ripple runs at tt and fast and the block benches at tt, slow and fast ran again with the default. The block figures moved by under 0.04 LSB and the codes by at most 2 LSB, and the ripple runs took 1072 to 1130 CPU-s against 1908 to 2327. But the conversion at tt and 27 C failed the grant check: one time step of 40.7 ns carried req_dac through its edge and the DAC grant went high, and in the next step of 19 ns, which carried req_ref, the latch came out in the other state. The stack node was clamped, so this is the Newton solve landing in the other stable state of the latch when a whole request edge falls in one step. At fast, 2 or 3 of the 60 races of each ripple run also ended as ties decided by the controller, where 1e-16 resolved request gaps of 2.4 to 8.7 ns. So chgtol stays at 1e-16. Gating each request with the other side's grant, so that a late request never reaches the held latch, is the next thing to try.
+   chgtol=1e-16 makes the time step follow every node of a fraction of a femtocoulomb, most of all after each ripple edge. Side by side on a scratch copy of the slow ripple deck with the ripple switched on at 250 us, the default 1e-14 took 4234 time points and 47.2 CPU-s to 250 us against 5196 and 55.0, and 4387 points and 62 CPU-s for the next 100 us of ripple against 7666 and 101. On the design of commit bfaa460 (6878143 with the array's MIM units merged), CI's seven conversions, its ripple runs at tt and fast and the block benches at tt, slow and fast ran again with the default. The block figures moved by under 0.04 LSB and the codes by at most 2 LSB, and the ripple runs took 1072 to 1130 CPU-s against 1908 to 2327. But the conversion at tt and 27 C failed the grant check: one time step of 40.7 ns carried req_dac through its edge and the DAC grant went high, and in the next step of 19 ns, which carried req_ref, the latch came out in the other state. The stack node was clamped, so this is the Newton solve landing in the other stable state of the latch when a whole request edge falls in one step. At fast, 2 or 3 of the 60 races of each ripple run also ended as ties decided by the controller, where 1e-16 resolved request gaps of 2.4 to 8.7 ns. A scratch copy of that deck with each request gated by the other side's grant (an inverter and a NOR a side, so that a late request never reaches the held latch) flipped in the same step: with both requests high, the gated latch still has two consistent states, and the Newton solve of a 19 ns step lands in the other one. So chgtol stays at 1e-16.

@@ -66,9 +66,9 @@ make check    # the project's own tests: readout of the benches, controller smok
 
 `make sim` prints the figures of the conversion bench at tt, among them `code` at 27 °C. CI runs `.ci/run`, which builds everything from source, runs `make check` and then `signoff run` on each configuration in `signoff/`: `cap_array.toml` for the drawn array (DRC, LVS, extraction and reference_ratio) and `simtherm.toml` for the whole design.
 
-Outside CI, `make crossings` runs each block's bench at the crossings of the ranges, `make temperatures` converts at 0 and 50 °C at each corner, and `make model-checks` reruns the block benches at slow with ngspice's model checks on. Their results are in doc/design_notes.rst. `make layout-png` redraws doc/cap_array_layout.png from the layout.
+Outside CI, `make crossings` runs each block's bench at the crossings of the ranges, `make temperatures` converts at 0 and 50 °C at each corner, `make steps` reads the major-step errors of the extracted array at tt, slow and fast, and `make model-checks` reruns the block benches at slow with ngspice's model checks on. Their results are in doc/design_notes.rst. `make layout-png` redraws doc/cap_array_layout.png from the layout.
 
-Every whole-circuit deck runs the controller inside ngspice through d_cosim and Icarus, with the core, the kit's buffer cells between them, and the clock and threshold through 10 kΩ with 5 ns edges. The capacitor array is its extraction with parallel devices merged (44 MOS, where a flat extraction holds 520). Gear integration, a maximum step of 100 ns and a charge tolerance of 0.1 fC are used throughout: larger steps let the simulated comparator delays wander between races, and with the default charge tolerance a single step can span a request edge and flip the arbiter's latch. The linear solver is ngspice's sparse solver, not KLU. The readout fails any run in which both grants were high in turn within one race.
+Every whole-circuit deck runs the controller inside ngspice through d_cosim and Icarus, with the core, the kit's buffer cells between them, and the clock and threshold through 10 kΩ with 5 ns edges. The capacitor array is its extraction with parallel devices merged (44 MOS, where a flat extraction holds 520), and with its MIM units joined by net pair and size (11 instances, where Magic writes 346 with the dummies). Gear integration, a maximum step of 100 ns and a charge tolerance of 0.1 fC are used throughout: larger steps let the simulated comparator delays wander between races, and with the default charge tolerance a single step can span a request edge and flip the arbiter's latch. The linear solver is ngspice's sparse solver, not KLU. The readout fails any run in which both grants were high in turn within one race.
 
 Run times of the last finished clean-clone `.ci/run`, of commit 53b8b3b, with an empty HOME, on this machine's 8 cores: 57.1 minutes wall time and 439 CPU-minutes (`time`: user 435.8 min, sys 3.0 min), against an aim of 30 minutes. ngspice's own analysis time of the whole-circuit runs in that run, with eight runs sharing the machine:
 
@@ -87,9 +87,9 @@ The run of ce7f850 before it, on the same circuits, benches and rows, took 48.6 
 | folder | contents |
 |---|---|
 | circuits/ | xschem leaf cells (ptat_core, iref_gen, subtractor, cap_array, comparator, arbiter) and simtherm_core.spice above them |
-| layout/ | cap_array.tcl, the Magic script that draws the capacitor array, its extraction script and the picture script |
+| layout/ | cap_array.tcl, the Magic script that draws the capacitor array, its extraction script, the MIM merge of the extraction (merge_caps.py) and the picture script |
 | logic/ | simtherm_ctrl.sv, its d_cosim wrapper and the SPICE subcircuit with the kit's buffer cells |
-| benches/ | ngspice decks, one per bench, readout.py, which reads the whole-circuit waveforms, the crossings configuration and the model-check script |
+| benches/ | ngspice decks, one per bench, readout.py, which reads the whole-circuit waveforms, the crossings configuration, the major-step deck's generator and the model-check script |
 | signoff/ | simtherm.toml and cap_array.toml, the unchanged copies of the locked limits, and the pending list |
 | tests/ | the project's own tests, test cases and planted faults |
 | doc/ | design review, design notes, layout picture |
