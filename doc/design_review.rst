@@ -13,7 +13,7 @@ The plan was reviewed against the specification by reading only, before any circ
      - Covered by
    * - Fixed capacitance p on ramp_dac (switch drains, comparator gate, wiring) survives the unity calibration and leaves the code off by -p(1 - I_SUB/I_REF), -10 to -30 LSB with bit switches scaled in width.
      - serious
-     - One minimum switch per unit capacitor brings p to a few LSB. The controller publishes round(960(2c + 1 + 2p)/(2u + 1 + 2p)) with p from the cap_array bench at tt.
+     - One minimum switch per unit capacitor brings p to a few LSB. The controller publishes round(960(2c + 1 + 2p)/(2u + 1 + 2p)) with p from the cap_array bench at tt. The comparator's LVT loads and level-shifting followers keep its input pair saturated with the ramp at 0 V, so its gate charge, and with it p, stays inside a 2 LSB window at every corner.
      - fixed_capacitance row (cap_array bench, p at each corner), function_typical and function_corners
    * - ``half`` halving each ramp source on its own reads the mismatch of two separate half sources, about 13 codes at tt against the +-2 of calibration_unity.
      - serious
@@ -89,7 +89,7 @@ The first cut was reviewed with single-race, block and whole-conversion simulati
      - mismatch bench row (ratio shift sigma at tt and slow over 10 samples); calibration_unity
    * - The unity code before calibration can pass the top of the DAC: -17 to +62 LSB over 8 samples at tt, dominated by the comparator offset (1 um2 input pair).
      - serious
-     - Less comparator offset and ramp-path mismatch, traded against p, for u inside 960 +- 45 at 4 sigma.
+     - Less comparator offset and ramp-path mismatch, traded against p, for u inside 960 +- 45 at 4 sigma: a 40 um2 LVT input pair a side, and ramp-source mirrors of 3200 um2 each (32 x W=100 L=1).
      - half_ref's printed spread and the mismatch bench
    * - Comparator nbias and hysteresis branches carry one PTAT unit, 20 nA at slow -40 C, and the bias bench held no comparator, so bias_floor never saw them.
      - serious
@@ -125,7 +125,7 @@ The first cut was reviewed with single-race, block and whole-conversion simulati
      - reference_ratio on the extracted array at every corner
    * - A flat extraction of the array holds 522 MOS against the merged schematic's 44 and would slow every whole-circuit run 1.5 to 2.3 times.
      - serious
-     - The array is extracted with parallel devices merged and signed off through the ``extracted`` key.
+     - The array is extracted with parallel devices merged, its MIM units joined by net pair and size, and signed off through the ``extracted`` key.
      - recorded CI time
    * - A tie decided at the 64-cycle timeout costs up to 0.33 ms of start-up at slow and leaves both ramps at their rails, which moves the next decision by 0.3 to 7 LSB at -40 C.
      - serious
