@@ -20,38 +20,38 @@ A reference current I_REF charges the fixed capacitor C_REF, and the difference 
 
 ## Results
 
-All figures below come from the clean-clone `.ci/run` of commit 53b8b3b (its `signoff run` of `simtherm.toml` and `cap_array.toml`), unless a row says otherwise; the run of ce7f850 before it gave the same figures except one ripple phase pattern (see Running it). Whole-circuit rows are simulated in ngspice on the schematic netlists of ptat_core, iref_gen, subtractor, comparator and arbiter, with the capacitor array as the merged extraction of its drawn layout. Limits are the specification's.
+All figures below come from the clean-clone `.ci/run` of commit 7e46635 (its `signoff run` of `simtherm.toml` and `cap_array.toml`), unless a row says otherwise. Whole-circuit rows are simulated in ngspice on the schematic netlists of ptat_core, iref_gen, subtractor, comparator and arbiter, with the capacitor array as the merged extraction of its drawn layout. Limits are the specification's.
 
 | row | limit | tt 27 °C | tt -40 / 85 °C | slow -40 / 85 °C | fast -40 / 85 °C | bench |
 |---|---|---|---|---|---|---|
-| start-up to first valid code | ≤ 2.0 ms | 1.302 ms | 1.322 / 1.288 ms | 1.528 / 1.484 ms | 1.140 / 1.134 ms | conversion |
-| code − 960·I_SUB/I_REF (typical) | ±3 LSB | −0.17 LSB | | | | conversion |
-| code − 960·I_SUB/I_REF (corners) | ±6 LSB | | −0.45 / −0.98 LSB | −0.44 / −0.53 LSB | −1.49 / −1.54 LSB | conversion |
-| output code | 0 to 1023 | 525 | 178 / 834 | 173 / 829 | 183 / 840 | conversion |
-| unity code u before calibration, u − 960 | printed | −8 | −7 / −8 | −8 / −8 | −7 / −7 | conversion |
+| start-up to first valid code | ≤ 2.0 ms | 1.362 ms | 1.368 / 1.328 ms | 1.562 / 1.510 ms | 1.174 / 1.174 ms | conversion |
+| code − 960·I_SUB/I_REF (typical) | ±3 LSB | −1.23 LSB | | | | conversion |
+| code − 960·I_SUB/I_REF (corners) | ±6 LSB | | −0.69 / −0.05 LSB | +0.03 / +0.39 LSB | −2.53 / −1.59 LSB | conversion |
+| output code | 0 to 1023 | 524 | 178 / 835 | 174 / 830 | 182 / 840 | conversion |
+| unity code u before calibration, u − 960 | printed | −7 | −8 / −8 | −7 / −7 | −8 / −7 | conversion |
 | supply shift, 1.62 to 1.98 V | ±2 LSB | 0 LSB | | 0 LSB (-40 °C) | 0 LSB (85 °C) | supply |
-| ripple shift, 100 mV at 1 MHz, worst of 8 phases | ±3 LSB (stretch ±1) | 1 LSB (0 0 0 0 and 1 0 1 0) | | 1 LSB at -40 °C (1 at every phase) | 0 LSB at 85 °C (0 at every phase) | ripple |
-| half current, code − 960 after calibration, 10 samples | ±2 LSB | −1 to 0 LSB | | 0 to 1 LSB (-40 °C) | | half_ref |
-| u − 960 before calibration, 10 mismatch samples | printed | −23 to −1 LSB | | −25 to 0 LSB (-40 °C) | | half_ref |
+| ripple shift, 100 mV at 1 MHz, worst of 8 phases | ±3 LSB (stretch ±1) | 1 LSB (1 at every phase) | | 1 LSB at -40 °C (1 at every phase) | 0 LSB at 85 °C (0 at every phase) | ripple |
+| half current, code − 960 after calibration, 10 samples | ±2 LSB | −1 to +1 LSB over 9 samples; sample 7 gave no value (missed, see below) | | −1 to +1 LSB (-40 °C) | | half_ref |
+| u − 960 before calibration, 10 mismatch samples | printed | −19 to +2 LSB (9 samples) | | −20 to +3 LSB (-40 °C) | | half_ref |
 
-No race in any of these runs had both grants high in turn before its reset. Outside CI, one conversion between the temperature ends (fast, 0 °C) had such a race, a tie inside one time step; doc/design_notes.rst has the conversions at 0 and 50 °C, and the tie stands in `signoff/pending`.
+In that run `simtherm.toml` ended in SIGNOFF FAIL. At tt, mismatch sample 7 of half_ref failed the readout's grant check: in a near-tie race of the half-mode conversion, one time step of 14 ns carried the DAC request and grant, the next of 4.4 ns carried the reference request, and the latch came out in the other state. A rerun of that deck flipped in the same step. calibration_unity now stands in `signoff/pending` with that sample, next to arbiter_tie_within_a_step; doc/design_notes.rst has the details. Every other item that failed was already on the pending list. Outside CI, the conversion at fast and 0 °C of commit ce7f850 had a flip of the same kind.
 
 Block rows, from the same run, at each corner's own supply and at -40 and 85 °C where the bench sweeps temperature:
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | least bias branch current, -40 / 85 °C | ≥ 50 nA (project goal 59 nA) | 70.9 / 73.8 nA | 61.3 / 64.1 nA | 84.0 / 87.0 nA | bias |
-| OTA loop phase margin, -40 / 85 °C | ≥ 45° | 69.5 / 80.5° | 71.4 / 84.0° | 66.2 / 76.7° | ota_loop |
+| OTA loop phase margin, -40 / 85 °C | ≥ 45° | 68.8 / 80.5° | 71.4 / 84.0° | 66.3 / 76.8° | ota_loop |
 | PTAT start-up to 1%, -40 / 85 °C | ≤ 250 µs | 103.2 / 101.8 µs | 111.3 / 103.4 µs | 101.9 / 101.3 µs | ptat_start |
-| 960·I_SUB/I_REF shift, 1.62 to 1.98 V (project row) | ±0.5 LSB | 0.036 | 0.117 | 0.053 | line |
-| fixed ramp_dac capacitance p (project row) | 6.5 to 8.5 LSB | 7.69 LSB | 6.78 LSB | 10.37 LSB (missed) | cap_array |
-| comparator tail headroom at VTH (project row) | ≥ 100 mV | 636 mV | 275 mV | 973 mV | comparator |
-| ratio shift of the ramp sources from I_REF to I_REF/2, sigma of 10 samples (project row) | ≤ 0.5 LSB | 0.14 LSB | 0.41 LSB | | mismatch |
-| unity offset of the ramp sources before calibration, sigma of 10 samples (project row) | ≤ 6 LSB | 6.33 LSB (missed) | 7.18 LSB (missed) | | mismatch |
+| 960·I_SUB/I_REF shift, 1.62 to 1.98 V (project row) | ±0.5 LSB | 0.030 | 0.112 | 0.053 | line |
+| fixed ramp_dac capacitance p (project row) | 6.5 to 8.5 LSB | 7.45 LSB | 6.76 LSB | 8.45 LSB | cap_array |
+| comparator tail headroom at VTH (project row) | ≥ 100 mV | 633 mV | 273 mV | 974 mV | comparator |
+| ratio shift of the ramp sources from I_REF to I_REF/2, sigma of 10 samples (project row) | ≤ 0.5 LSB | 0.13 LSB | 0.34 LSB | | mismatch |
+| unity offset of the ramp sources before calibration, sigma of 10 samples (project row) | ≤ 6 LSB | 4.43 LSB | 4.89 LSB | | mismatch |
 
 In that run signoff noted that the operating points of the ota_loop bench converged only through ngspice's transient fallback. The bench asks for it (`optran`), because the PTAT core also has a zero-current operating point, and it fails a run whose VBE loop has not settled to within 5 mV.
 
-The drawn capacitor array (`cap_array.toml`, extracted layout): DRC clean, LVS matches (293 devices, 15 ports), extraction holds 1912 fF of wiring, and reference_ratio reads 959.89 to 961.98 LSB over the three corners (limits 946 to 974); its planted layout fault is caught by LVS. The array is 28187 µm².
+The drawn capacitor array (`cap_array.toml`, extracted layout): DRC clean, LVS matches (294 devices, 15 ports), extraction holds 1981 fF of wiring, and reference_ratio reads 960.55 to 961.06 LSB over the three corners (limits 946 to 974); its planted layout fault is caught by LVS. The array is 28187 µm². C_REF and bits 9 to 3 are placed point-symmetric about its centre; bits 2 to 0, each smaller than one unit, sit in the switch bank. `make steps` on this array (unchanged since commit 2ad5a69) reads the major-step errors of the extracted array within 0.23 LSB at tt, with -0.95 LSB at fast (code 256) and +0.83 LSB at slow (code 512).
 
 The model, the supply current, the controller's own bench, reset test and routed flow, and the datasheet are not built yet; they stand in `signoff/pending` with every row that is not met.
 
@@ -68,19 +68,18 @@ make check    # the project's own tests: readout of the benches, controller smok
 
 Outside CI, `make crossings` runs each block's bench at the crossings of the ranges, `make temperatures` converts at 0 and 50 °C at each corner, `make steps` reads the major-step errors of the extracted array at tt, slow and fast, and `make model-checks` reruns the block benches at slow with ngspice's model checks on. Their results are in doc/design_notes.rst. `make layout-png` redraws doc/cap_array_layout.png from the layout.
 
-Every whole-circuit deck runs the controller inside ngspice through d_cosim and Icarus, with the core, the kit's buffer cells between them, and the clock and threshold through 10 kΩ with 5 ns edges. The capacitor array is its extraction with parallel devices merged (44 MOS, where a flat extraction holds 520), and with its MIM units joined by net pair and size (11 instances, where Magic writes 346 with the dummies). Gear integration, a maximum step of 100 ns and a charge tolerance of 0.1 fC are used throughout: larger steps let the simulated comparator delays wander between races, and with the default charge tolerance a single step can span a request edge and flip the arbiter's latch. The linear solver is ngspice's sparse solver, not KLU. The readout fails any run in which both grants were high in turn within one race.
+Every whole-circuit deck runs the controller inside ngspice through d_cosim and Icarus, with the core, the kit's buffer cells between them, and the clock and threshold through 10 kΩ with 5 ns edges. The capacitor array is its extraction with parallel devices merged (44 MOS, where a flat extraction holds 520), and with its MIM units joined by net pair and size (11 instances, where Magic writes 346 with the dummies). Gear integration, a maximum step of 100 ns and a charge tolerance of 0.1 fC are used throughout: larger steps let the simulated comparator delays wander between races, and with the default charge tolerance a single step can span a request edge and flip the arbiter's latch. Even at 0.1 fC a step can still hold a whole request edge in a near-tie, which is how half_ref's sample 7 failed. The linear solver is ngspice's sparse solver, not KLU. The readout fails any run in which both grants were high in turn within one race.
 
-Run times of the last finished clean-clone `.ci/run`, of commit 53b8b3b, with an empty HOME, on this machine's 8 cores: 57.1 minutes wall time and 439 CPU-minutes (`time`: user 435.8 min, sys 3.0 min), against an aim of 30 minutes. ngspice's own analysis time of the whole-circuit runs in that run, with eight runs sharing the machine:
+Run times of the clean-clone `.ci/run` of commit 7e46635, with an empty HOME, on this machine's 8 cores: 64.5 minutes wall time and 474 CPU-minutes (`time`: user 470.8 min, sys 3.2 min), against an aim of 30 minutes. Three scratch simulations shared the machine during its last 13 minutes. ngspice's own analysis time of the whole-circuit runs in that run, with eight or more runs sharing the machine, so these times run a little above CPU time:
 
-| bench | runs | simulated | CPU time of one run | CPU time, all runs |
+| bench | runs | simulated | analysis time of one run | analysis time, all runs |
 |---|---|---|---|---|
-| conversion | 7 | power-up to the first valid code, 1.13 to 1.53 ms | 5.9 to 7.9 min | 46 min |
-| supply | 3 | two conversions, VDD stepped before the second | 7.8 to 9.6 min | 26 min |
-| ripple | 6 | one clean and four rippled conversions | 27.4 to 38.7 min | 198 min |
-| half_ref | 20 | calibration and one conversion in half mode | 7.0 to 8.6 min | 158 min |
-| everything else: block benches, mismatch, the drawn array's checks, builds and tests | | | | about 11 min (user CPU time less the analysis time above) |
+| conversion | 7 | power-up to the first valid code, 1.17 to 1.56 ms | 6.6 to 8.7 min | 51 min |
+| supply | 3 | two conversions, VDD stepped before the second | 8.5 to 10.3 min | 29 min |
+| ripple | 6 | one clean and four rippled conversions | 27.5 to 42.9 min | 211 min |
+| half_ref | 20 | calibration and one conversion in half mode | 7.1 to 11.6 min | 191 min |
 
-The run of ce7f850 before it, on the same circuits, benches and rows, took 48.6 minutes and 369 CPU-minutes while the machine was less busy. Both runs gave the same verdicts and the same figures except the per-phase ripple shifts at tt with the 500 ns delay (0 1 1 0 in ce7f850, 1 0 1 0 in 53b8b3b, worst 1 LSB in both): these runs do not repeat exactly from one CI run to the next. On a 2-core machine the same work would take about 369 / 2 = 185 to 439 / 2 = 220 minutes or more, well over CI's 2-hour limit; this stands in `signoff/pending` as whole_circuit_cpu.
+The array's MIM units merged in the extraction took 15% off a conversion at the same time points (see doc/design_notes.rst), and the run of 53b8b3b before these changes took 57.1 minutes and 439 CPU-minutes. The slowest ripple run alone is longer than the aim, and on a 2-core machine the same work would take about 474 / 2 = 237 minutes, well over CI's 2-hour limit. This stands in `signoff/pending` as whole_circuit_cpu, with the levers tried.
 
 ## Files
 
