@@ -208,4 +208,4 @@ Charge tolerance at its default
    chgtol=1e-16 makes the time step follow every node of a fraction of a femtocoulomb, most of all after each ripple edge. Side by side on a scratch copy of the slow ripple deck with the ripple switched on at 250 us, the default 1e-14 took 4234 time points and 47.2 CPU-s to 250 us against 5196 and 55.0, and 4387 points and 62 CPU-s for the next 100 us of ripple against 7666 and 101. On the design of commit bfaa460 (6878143 with the array's MIM units merged), CI's seven conversions, its ripple runs at tt and fast and the block benches at tt, slow and fast ran again with the default. The block figures moved by under 0.04 LSB and the codes by at most 2 LSB, and the ripple runs took 1072 to 1130 CPU-s against 1908 to 2327. But the conversion at tt and 27 C failed the grant check: one time step of 40.7 ns carried req_dac through its edge and the DAC grant went high, and in the next step of 19 ns, which carried req_ref, the latch came out in the other state. The stack node was clamped, so this is the Newton solve landing in the other stable state of the latch when a whole request edge falls in one step. At fast, 2 or 3 of the 60 races of each ripple run also ended as ties decided by the controller, where 1e-16 resolved request gaps of 2.4 to 8.7 ns. A scratch copy of that deck with each request gated by the other side's grant (an inverter and a NOR a side, so that a late request never reaches the held latch) flipped in the same step: with both requests high, the gated latch still has two consistent states, and the Newton solve of a 19 ns step lands in the other one. So chgtol stays at 1e-16.
 
 Latch flip in a near-tie of half mode
-   In the clean-clone CI run of 7e46635, half_ref at tt, mismatch sample 7, failed the readout's grant check in the race released at 1562 us, one of the last races of the half-mode conversion, where both ramps carry I_REF/2 and the code sits near the unity code, so the two requests come within a few ns of each other. One time step of 14 ns carried req_dac to 1.47 V and the DAC grant to 1.8 V, and the next step of 4.4 ns carried req_ref through its whole edge, after which the latch stood in the reference state. The stack nodes were clamped, so this is again the Newton solve of a step that holds a whole request edge landing in the latch's other stable state. A rerun of the deck to 1640 us flipped in the same step, so the run is repeatable. On scratch copies, 50 fF or 200 fF on each request line (5 fF now) let that race pass, with both requests rising in one 6.7 ns step and the reference state taken at once, which shows only that the trajectory changed. The other 19 samples read -1 to +1 LSB, and calibration_unity stands in the pending list with this sample. A latch whose decision cannot be carried across by one step, for example hold nodes slow enough that step control follows them, is the next thing to try.
+   In the clean-clone CI run of 7e46635, half_ref at tt, mismatch sample 7, failed the readout's grant check in the race released at 1562 us, one of the last races of the half-mode conversion, where both ramps carry I_REF/2 and the code sits near the unity code, so the two requests come within a few ns of each other. One time step of 14 ns carried req_dac to 1.47 V and the DAC grant to 1.8 V, and the next step of 4.4 ns carried req_ref through its whole edge, after which the latch stood in the reference state. The stack nodes were clamped, so this is again the Newton solve of a step that holds a whole request edge landing in the latch's other stable state. A rerun of the deck to 1640 us flipped in the same step, and so did a rerun of half_ref at tt through signoff, where the other samples repeated their CI figures, so the run is repeatable. On scratch copies, 50 fF or 200 fF on each request line (5 fF now) let that race pass, with both requests rising in one 6.7 ns step and the reference state taken at once, which shows only that the trajectory changed. The other 19 samples read -1 to +1 LSB, and calibration_unity stands in the pending list with this sample. A latch whose decision cannot be carried across by one step is the next thing to try: on the same scratch deck, 200 fF on each hold node kept the DAC state through that step, so the request that came about 4 ns earlier won, but that has not been run over whole CI runs yet.
