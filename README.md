@@ -20,7 +20,7 @@ A reference current I_REF charges the fixed capacitor C_REF, and the difference 
 
 ## Results
 
-All figures below come from the clean-clone `.ci/run` of commit 7e46635 (its `signoff run` of `simtherm.toml` and `cap_array.toml`), unless a row says otherwise. Whole-circuit rows are simulated in ngspice on the schematic netlists of ptat_core, iref_gen, subtractor, comparator and arbiter, with the capacitor array as the merged extraction of its drawn layout. Limits are the specification's.
+All figures below come from the clean-clone `.ci/run` of commit 7e46635 (its `signoff run` of `simtherm.toml` and `cap_array.toml`), unless a row says otherwise. The clean-clone `.ci/run` of 09f78b0, which changes only documents and the pending list, repeated every whole-circuit figure exactly and ended in SIGNOFF OPEN for `simtherm.toml` and SIGNOFF PASS for `cap_array.toml`, with exit 0. Whole-circuit rows are simulated in ngspice on the schematic netlists of ptat_core, iref_gen, subtractor, comparator and arbiter, with the capacitor array as the merged extraction of its drawn layout. Limits are the specification's.
 
 | row | limit | tt 27 °C | tt -40 / 85 °C | slow -40 / 85 °C | fast -40 / 85 °C | bench |
 |---|---|---|---|---|---|---|
@@ -70,16 +70,16 @@ Outside CI, `make crossings` runs each block's bench at the crossings of the ran
 
 Every whole-circuit deck runs the controller inside ngspice through d_cosim and Icarus, with the core, the kit's buffer cells between them, and the clock and threshold through 10 kΩ with 5 ns edges. The capacitor array is its extraction with parallel devices merged (44 MOS, where a flat extraction holds 520), and with its MIM units joined by net pair and size (11 instances, where Magic writes 346 with the dummies). Gear integration, a maximum step of 100 ns and a charge tolerance of 0.1 fC are used throughout: larger steps let the simulated comparator delays wander between races, and with the default charge tolerance a single step can span a request edge and flip the arbiter's latch. Even at 0.1 fC a step can still hold a whole request edge in a near-tie, which is how half_ref's sample 7 failed. The linear solver is ngspice's sparse solver, not KLU. The readout fails any run in which both grants were high in turn within one race.
 
-Run times of the clean-clone `.ci/run` of commit 7e46635, with an empty HOME, on this machine's 8 cores: 64.5 minutes wall time and 474 CPU-minutes (`time`: user 470.8 min, sys 3.2 min), against an aim of 30 minutes. Three scratch simulations shared the machine during its last 13 minutes. ngspice's own analysis time of the whole-circuit runs in that run, with eight or more runs sharing the machine, so these times run a little above CPU time:
+Run times of the clean-clone `.ci/run` of commit 09f78b0, with an empty HOME, on this machine's 8 cores and with nothing else running: 61.0 minutes wall time and 457 CPU-minutes (`time`: user 454.2 min, sys 3.2 min), against an aim of 30 minutes. The run of 7e46635 took 64.5 minutes and 474 CPU-minutes with three scratch simulations sharing the machine for its last 13 minutes. ngspice's own analysis time of the whole-circuit runs of 09f78b0, with eight runs sharing the machine:
 
 | bench | runs | simulated | analysis time of one run | analysis time, all runs |
 |---|---|---|---|---|
 | conversion | 7 | power-up to the first valid code, 1.17 to 1.56 ms | 6.6 to 8.7 min | 51 min |
-| supply | 3 | two conversions, VDD stepped before the second | 8.5 to 10.3 min | 29 min |
-| ripple | 6 | one clean and four rippled conversions | 27.5 to 42.9 min | 211 min |
-| half_ref | 20 | calibration and one conversion in half mode | 7.1 to 11.6 min | 191 min |
+| supply | 3 | two conversions, VDD stepped before the second | 7.6 to 9.9 min | 27 min |
+| ripple | 6 | one clean and four rippled conversions | 26.8 to 39.4 min | 199 min |
+| half_ref | 20 | calibration and one conversion in half mode | 7.5 to 10.7 min | 175 min |
 
-The array's MIM units merged in the extraction took 15% off a conversion at the same time points (see doc/design_notes.rst), and the run of 53b8b3b before these changes took 57.1 minutes and 439 CPU-minutes. The slowest ripple run alone is longer than the aim, and on a 2-core machine the same work would take about 474 / 2 = 237 minutes, well over CI's 2-hour limit. This stands in `signoff/pending` as whole_circuit_cpu, with the levers tried.
+The array's MIM units merged in the extraction took 15% off a conversion at the same time points (see doc/design_notes.rst); the run of 53b8b3b before this session's changes took 57.1 minutes and 439 CPU-minutes, and the comparator's followers and the larger mirrors since then cost part of that gain back. The slowest ripple run alone is longer than the aim, and on a 2-core machine the same work would take about 457 / 2 = 229 minutes, well over CI's 2-hour limit. This stands in `signoff/pending` as whole_circuit_cpu, with the levers tried.
 
 ## Files
 
