@@ -79,7 +79,7 @@ Run times of the clean-clone `.ci/run` of commit 09f78b0, with an empty HOME, on
 | ripple | 6 | one clean and four rippled conversions | 26.8 to 39.4 min | 199 min |
 | half_ref | 20 | calibration and one conversion in half mode | 7.5 to 10.7 min | 175 min |
 
-The array's MIM units merged in the extraction took 15% off a conversion at the same time points (see doc/design_notes.rst); the run of 53b8b3b before this session's changes took 57.1 minutes and 439 CPU-minutes, and the comparator's followers and the larger mirrors since then cost part of that gain back. The slowest ripple run alone is longer than the aim, and on a 2-core machine the same work would take about 457 / 2 = 229 minutes, well over CI's 2-hour limit. This stands in `signoff/pending` as whole_circuit_cpu, with the levers tried.
+The array's MIM units merged in the extraction took 15% off a conversion at the same time points (see doc/design_notes.rst); the clean-clone run of 53b8b3b, before the changes to the comparator, mirrors and array, took 57.1 minutes and 439 CPU-minutes. Those runs were not made side by side, so the difference is not split between the changes. The slowest ripple run alone is longer than the aim, and on a 2-core machine the same work would take about 457 / 2 = 229 minutes, well over CI's 2-hour limit. This stands in `signoff/pending` as whole_circuit_cpu, with the levers tried.
 
 ## Files
 
