@@ -119,7 +119,7 @@ proc plate {x signal} {
 }
 
 # --- placement ---
-# Every bit is point-symmetric about the array's centre. C_REF, bit 9 and bit 8 fill whole rows.
+# C_REF and bits 9 to 3 are point-symmetric about the array's centre. C_REF, bit 9 and bit 8 fill whole rows.
 # Bits 7 to 3 share the two middle rows, row 8 mirroring row 7, with the smallest bits nearest
 # the centre; bit 3 is two half-size units. Even on one shared track, the plate wiring of a
 # small bit weighs 2 to 3 LSB, so the units of bits 8 to 3 are trimmed until each bit, wiring
