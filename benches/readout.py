@@ -146,8 +146,8 @@ def worst(shifts):
 def flipped_races(data):
     """Release times of the races in which both grants were high in turn before rst_ramp rose again.
 
-    Latch and request nodes hold less charge than the simulator's chgtol, so a long time step can carry
-    the arbiter's latch into its other state although the circuit has no path between them."""
+    A time step that holds a whole request edge can carry the arbiter's latch into its other state,
+    although the circuit has no path between them."""
     time = data["time"]
     # the buffers follow the supply ramp, so rst_ramp can cross half of vdd then
     peak = max(data["vdd"])
