@@ -11,6 +11,7 @@ MID_RAMP = 0.3
 SAMPLE_DELAY = 0.5e-6
 RIPPLE_ON = 0.08
 RIPPLE_OFF = 0.02
+RIPPLE_PHASES = 4
 SUPPLY_STEP_TIME = 4e-6
 
 
@@ -244,6 +245,8 @@ def ripple(data):
             shifts.append(code - clean)
     if clean is None or not shifts:
         raise ReadoutError("no clean conversion followed by a rippled one")
+    if len(shifts) < RIPPLE_PHASES:
+        raise ReadoutError(f"{len(shifts)} rippled conversions of {RIPPLE_PHASES}, shifts {' '.join(map(str, shifts))}")
     figures = {"code_clean": clean, "ripple_conversions": len(shifts), "shift_lsb": worst(shifts)}
     return figures, [f"shift of each rippled conversion: {' '.join(map(str, shifts))}"]
 

@@ -12,7 +12,7 @@ C {devices/opin.sym} -600 -320 0 0 {name=p5 lab=win_ref}
 C {devices/opin.sym} -600 -300 0 0 {name=p6 lab=win_dac}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPR1 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l1 lab=hold_ref}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=reqf_ref}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=req_ref}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPR2 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -27,12 +27,12 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l11 lab=stack_r}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNR2 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l13 lab=stack_r}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=reqf_ref}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=req_ref}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPD1 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l17 lab=hold_dac}
-C {devices/lab_pin.sym} 580 -200 0 0 {name=l18 lab=reqf_dac}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l18 lab=req_dac}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l20 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPD2 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l27 lab=stack_d}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MND2 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l29 lab=stack_d}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=reqf_dac}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=req_dac}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l32 lab=VSS}
 T {cross-coupled NAND latch, both halves drawn alike} 0 260 0 0 0.2 0.2 {}
@@ -90,18 +90,4 @@ C {devices/lab_pin.sym} 400 -570 0 0 {name=l70 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -600 0 0 {name=CHD model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -630 0 0 {name=l71 lab=hold_dac}
 C {devices/lab_pin.sym} 600 -570 0 0 {name=l72 lab=VSS}
-T {CHR and CHD, 200 fF each, and the request filters RFR/CFR and RFD/CFD, 100 kOhm and 100 fF: a request reaches the latch over about 10 ns, and the hold nodes switch in about 5 ns, so no time step of the solver holds a whole decision. With a bare latch, a step that carried a request edge could end with the latch in either stable state, and the next step could start from an extrapolation past the rails. The two filters are alike, and their delay (about 13 ns from request to grant at tt) is the same on both sides.} 0 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 -600 0 0 {name=RFR L=17.5 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -630 0 0 {name=l73 lab=req_ref}
-C {devices/lab_pin.sym} 800 -570 0 0 {name=l74 lab=reqf_ref}
-C {devices/lab_pin.sym} 780 -600 0 0 {name=l75 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -600 0 0 {name=CFR model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -630 0 0 {name=l76 lab=reqf_ref}
-C {devices/lab_pin.sym} 900 -570 0 0 {name=l77 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 -600 0 0 {name=RFD L=17.5 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -630 0 0 {name=l78 lab=req_dac}
-C {devices/lab_pin.sym} 1000 -570 0 0 {name=l79 lab=reqf_dac}
-C {devices/lab_pin.sym} 980 -600 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -600 0 0 {name=CFD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -630 0 0 {name=l81 lab=reqf_dac}
-C {devices/lab_pin.sym} 1100 -570 0 0 {name=l82 lab=VSS}
+T {CHR and CHD, 200 fF each: the hold nodes switch in 1.5 to 3 ns at tt. With a few fF, a time step that carried a request edge could leave the simulated latch in its other state. The decks keep a 100 ns maximum step, because at 200 ns the latch still flipped once.} 0 -700 0 0 0.2 0.2 {}

@@ -150,10 +150,16 @@ def ripple_signals(codes):
 
 def test_ripple_picks_the_largest_shift(tmp_path):
     # the second strobe's conversion straddles the ripple start, so it is neither clean nor rippled
-    signals, stop = ripple_signals([500, 777, 501, 497, 503])
+    signals, stop = ripple_signals([500, 777, 501, 497, 503, 499])
     figures, notes = readout.ripple(readout.load(write(tmp_path / "r.txt", signals, stop, 0.05e-6)))
-    assert figures == {"code_clean": 500, "ripple_conversions": 3, "shift_lsb": 3}
-    assert "1 -3 3" in notes[0]
+    assert figures == {"code_clean": 500, "ripple_conversions": 4, "shift_lsb": 3}
+    assert "1 -3 3 -1" in notes[0]
+
+
+def test_ripple_fails_short_of_four_phases(tmp_path):
+    signals, stop = ripple_signals([500, 777, 501, 497, 503])
+    with pytest.raises(readout.ReadoutError, match="3 rippled conversions of 4"):
+        readout.ripple(readout.load(write(tmp_path / "r.txt", signals, stop, 0.05e-6)))
 
 
 def test_half_ref_reads_against_960(tmp_path):
