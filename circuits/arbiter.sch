@@ -10,42 +10,42 @@ C {devices/ipin.sym} -600 -360 0 0 {name=p3 lab=req_ref}
 C {devices/ipin.sym} -600 -340 0 0 {name=p4 lab=req_dac}
 C {devices/opin.sym} -600 -320 0 0 {name=p5 lab=win_ref}
 C {devices/opin.sym} -600 -300 0 0 {name=p6 lab=win_dac}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPR1 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPR1 L=8 W=0.42 nf=1 mult=1 ad=0.122 pd=1.42 as=0.122 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l1 lab=hold_ref}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=req_ref}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPR2 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPR2 L=8 W=0.42 nf=1 mult=1 ad=0.122 pd=1.42 as=0.122 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l5 lab=hold_ref}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l6 lab=hold_dac}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNR1 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNR1 L=8 W=0.42 nf=1 mult=1 ad=0.122 pd=1.42 as=0.122 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l9 lab=hold_ref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=hold_dac}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l11 lab=stack_r}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNR2 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNR2 L=8 W=0.42 nf=1 mult=1 ad=0.122 pd=1.42 as=0.122 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l13 lab=stack_r}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=req_ref}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPD1 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPD1 L=8 W=0.42 nf=1 mult=1 ad=0.122 pd=1.42 as=0.122 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l17 lab=hold_dac}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l18 lab=req_dac}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPD2 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPD2 L=8 W=0.42 nf=1 mult=1 ad=0.122 pd=1.42 as=0.122 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l21 lab=hold_dac}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l22 lab=hold_ref}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MND1 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MND1 L=8 W=0.42 nf=1 mult=1 ad=0.122 pd=1.42 as=0.122 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l25 lab=hold_dac}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l26 lab=hold_ref}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l27 lab=stack_d}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MND2 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MND2 L=8 W=0.42 nf=1 mult=1 ad=0.122 pd=1.42 as=0.122 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l29 lab=stack_d}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=req_dac}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l31 lab=VSS}
@@ -90,4 +90,4 @@ C {devices/lab_pin.sym} 400 -570 0 0 {name=l70 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -600 0 0 {name=CHD model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -630 0 0 {name=l71 lab=hold_dac}
 C {devices/lab_pin.sym} 600 -570 0 0 {name=l72 lab=VSS}
-T {CHR and CHD, 200 fF each: the hold nodes switch in 1.5 to 3 ns at tt. With a few fF, a time step that carried a request edge could leave the simulated latch in its other state. The decks keep a 100 ns maximum step, because at 200 ns the latch still flipped once.} 0 -700 0 0 0.2 0.2 {}
+T {The latch is slow on purpose: its eight devices are W=0.42 L=8, and CHR and CHD put 200 fF on each hold node, so a hold node takes 150 to 300 ns to switch and a grant follows its request by about 95 ns at tt. With minimum devices the latch settled within one time step of the solver, and the Newton solve of the next step could land in its other stable state.} 0 -700 0 0 0.2 0.2 {}

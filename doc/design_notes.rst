@@ -210,12 +210,14 @@ Charge tolerance at its default
 Latch flip in a near-tie of half mode
    In the clean-clone CI run of 7e46635, half_ref at tt, mismatch sample 7, failed the readout's grant check in the race released at 1562 us, one of the last races of the half-mode conversion, where both ramps carry I_REF/2 and the code sits near the unity code, so the two requests come within a few ns of each other. One time step of 14 ns carried req_dac to 1.47 V and the DAC grant to 1.8 V, and the next step of 4.4 ns carried req_ref through its whole edge, after which the latch stood in the reference state. The stack nodes were clamped, so this is again the Newton solve of a step that holds a whole request edge landing in the latch's other stable state. A rerun of the deck to 1640 us flipped in the same step, and so did a rerun of half_ref at tt through signoff, where the other samples repeated their CI figures, so the run is repeatable. On scratch copies, 50 fF or 200 fF on each request line (5 fF now) let that race pass, with both requests rising in one 6.7 ns step and the reference state taken at once, which shows only that the trajectory changed. The other 19 samples read -1 to +1 LSB, and calibration_unity stands in the pending list with this sample. A latch whose decision cannot be carried across by one step is the next thing to try: on the same scratch deck, 200 fF on each hold node kept the DAC state through that step, so the request that came about 4 ns earlier won, but that has not been run over whole CI runs yet.
 
-Hold capacitors in the arbiter
+A slow arbiter latch
    Every flip so far came from one time step that carried a whole request edge together with the latch's answer. A tighter chgtol only shortens the steps on average. ngspice weighs a capacitor's truncation error against that capacitor's own current, so capacitance added to a node does not make its edge any more visible. Each MOS model also starts the Newton solve of a new step from a straight line through the last two points, and after a step that held a whole edge that start lies far past the rails. A latch whose nodes settle much faster than the step then has two solutions to choose from.
 
    Each hold node now carries 200 fF (CHR, CHD), which makes them switch in 1.5 to 3 ns at tt (arbiter alone, 170 ps request edges), and a grant then follows its request by 0.9 ns. With chgtol at 0.1 fC, half_ref at tt (``signoff sim``, 4f6eb4f with the capacitors) read -1 to +1 LSB in all ten samples, +1 in sample 7, with no flip. With chgtol at its default of 10 fC, the conversions at tt, slow and fast (at -40, 27 and 85 C where the rows ask), half_ref at tt and the ripple runs at tt and fast had no flip either, and every conversion code stayed within 1 LSB of the clean-clone CI of 09f78b0, which ran at 0.1 fC without the capacitors. half_ref at tt took 35.7k to 37.2k time points a run against 52.3k to 54.2k at 0.1 fC. So every simulation now runs with chgtol at its default.
 
-   The capacitors do not make the latch immune, and the maximum step of 100 ns is part of the fix. At 200 ns the conversion at fast and 85 C flipped in the race released at 1072 us, and a rerun that saved the latch's nodes showed how. One step of 49.8 ns carried both requests from 0 to 1.98 V and left the latch in the DAC state (hold_dac at 0.015 V), and the next step of 18.2 ns, with both requests steady, ended in the reference state (hold_dac at 1.897 V). The circuit has no path for that, since hold_ref can only fall through a device whose gate is hold_dac. Three more changes were tried at 200 ns, and none is kept. With another 100 fF on each request line, the same run flipped in the race released at 1080 us. A filter of 100 kOhm (res_xhigh_po) and 100 fF on each request passed the conversions and the ripple runs at fast and half_ref at tt. But in the clean-clone CI of df8fdbc the ripple run at tt with no start delay lost its DAC comparator: in a step that carried a request edge the filter node jumped to 332 V, where the kit's resistor model turns negative, and ran away to over 20 kV, so req_dac stayed at -0.92 V and only two rippled conversions came. The readout took those two as a result, so it now fails a ripple run with fewer than four rippled conversions. A transmission gate (L=2) into the same 100 fF avoids the resistor model, but the conversion at fast and 85 C flipped again (race released at 530 us), because one 49.2 ns step carried the DAC request through the filter and the latch. At 100 ns the capacitors alone had no flip in any run, and no filter is used.
+   The capacitors alone do not make the latch immune. With a maximum step of 200 ns the conversion at fast and 85 C flipped in the race released at 1072 us, and a rerun that saved the latch's nodes showed how. One step of 49.8 ns carried both requests from 0 to 1.98 V and left the latch in the DAC state (hold_dac at 0.015 V), and the next step of 18.2 ns, with both requests steady, ended in the reference state (hold_dac at 1.897 V). The circuit has no path for that, since hold_ref can only fall through a device whose gate is hold_dac. Three more changes were tried at 200 ns, and none is kept. With another 100 fF on each request line, the same run flipped in the race released at 1080 us. A filter of 100 kOhm (res_xhigh_po) and 100 fF on each request passed the conversions and the ripple runs at fast and half_ref at tt. But in the clean-clone CI of df8fdbc the ripple run at tt with no start delay lost its DAC comparator: in a step that carried a request edge the filter node jumped to 332 V, where the kit's resistor model turns negative, and ran away to over 20 kV, so req_dac stayed at -0.92 V and only two rippled conversions came. The readout took those two as a result, so it now fails a ripple run with fewer than four rippled conversions. A transmission gate (L=2) into the same 100 fF avoids the resistor model, but the conversion at fast and 85 C flipped again (race released at 530 us), because one 49.2 ns step carried the DAC request through the filter and the latch. At 100 ns the capacitors alone had no flip in the runs above, but the clean-clone CI of e06aa11 (capacitors, default chgtol, 100 ns) flipped in the supply run at slow, in the race released at 2014 us: one 40.7 ns step carried req_dac and the DAC grant, and the next, 16 ns, carried req_ref and ended in the reference state. That CI was stopped there.
+
+   So the latch itself is now slow. Its eight devices are W=0.42 L=8, and with the 200 fF on each hold node a hold node takes 150 to 300 ns to switch at tt, longer than the solver's 100 ns maximum step, and a grant follows its request by about 95 ns. No step can then carry a whole decision, and the Newton start of the next step stays close to the answer. The size passes ngspice's own model checks at tt, ss, ff, sf and fs at -40 and 85 C. On this latch, with chgtol at its default, the conversions at fast with a 200 ns maximum step (the case that flipped above) gave codes 182 and 841, the supply run at slow a shift of 0, and half_ref at tt -1 to 0 LSB over the ten samples. None of these runs had a flip, and every race, requests in one step included, ended with one grant, so the controller's tie rule was not needed. The decks keep the 100 ns maximum step, and no filter is used.
 
 Small bits about the centre
    We tried to move bit 2 into the array as two point-symmetric halves beside bit 3's half-size units (row 7, column 7 and row 8, column 8). Each half is a MIM rectangle 1.53 um wide on its own shielded middle track, and bit 3 moves to the far side of its cell. Bits 1 and 0 were not drawn, because the centre track of bit 2 alone carried 21.6 fF to VSS and 2.2 fF to other plates, about as much as bit 1 (22.5 fF at tt) and twice bit 0 (11.3 fF). Three trims were measured on the extracted layout, as uncommitted changes to commit 4f6eb4f, with ``signoff run signoff/cap_array.toml``, ``make steps`` and ``signoff sim signoff/simtherm.toml cap_array``. Every one was DRC clean and matched LVS (295 devices). reference_ratio read 960.7 to 961.5 LSB, and p stayed at 7.45, 6.76 and 8.45 LSB at tt, slow and fast. The steps did not hold, because more than half of bit 2's weight is now wiring, which does not follow the MIM corners. With 1.53 by 2.55 um halves and bit 3 at 3.88 um, code 512 read +1.57 LSB at slow. Retrimmed to 2.74 and 3.91 um, code 512 read +1.35 LSB at slow, and code 4 read -0.13 and +0.22 LSB at slow and fast, against +0.01 and -0.07 with bit 2 in the bank. Bit 8 at 6.29 um then moved the slow error to code 256 (+1.24 LSB). Bit 2 stays in the bank, and so do bits 1 and 0.

@@ -77,7 +77,7 @@ The first cut was reviewed with single-race, block and whole-conversion simulati
      - Covered by
    * - The NAND-latch arbiter flips in simulation at tt and at ff 85 C under ripple: one step of tens of ns carries a request edge, and Newton lands in the other latch state although no path exists between them. The latch and request nodes hold less charge than chgtol.
      - serious
-     - MCR and MCD clamp the loser's stack node to VSS while the winner's grant is high, since a late request met that floating node in the flip at tt -40 C. chgtol=1e-16 removed most other flips but not all (half_ref at tt, sample 7). Step control weighs a capacitor's error against its own current, so more capacitance alone does not make an edge visible. Each hold node now carries 200 fF, chgtol is back at its default, and the maximum step stays at 100 ns, since at 200 ns a flip came back. Every whole-circuit deck saves both grants and rst_ramp, and the readout fails a run in which both grants were high in turn before the reset.
+     - MCR and MCD clamp the loser's stack node to VSS while the winner's grant is high, since a late request met that floating node in the flip at tt -40 C. chgtol=1e-16 removed most other flips but not all (half_ref at tt, sample 7). Step control weighs a capacitor's error against its own current, so more capacitance alone does not make an edge visible. The latch is now slow on purpose (W=0.42 L=8 devices and 200 fF on each hold node, edges of 150 to 300 ns), so no time step holds a whole decision, and chgtol is back at its default. Every whole-circuit deck saves both grants and rst_ramp, and the readout fails a run in which both grants were high in turn before the reset.
      - readout grant check and its tests; ripple_shift at fast; calibration_unity
    * - Two requests that arrive together hold the latch at its metastable point for the whole race, because a noiseless symmetric simulation has no way off it. The controller turned the 64-cycle timeout into ``error`` and a recalibration (first code at 1.914 ms at slow 85 C, half_ref samples with no value).
      - serious

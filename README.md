@@ -68,7 +68,7 @@ make check    # the project's own tests: readout of the benches, controller smok
 
 Outside CI, `make crossings` runs each block's bench at the crossings of the ranges, `make temperatures` converts at 0 and 50 °C at each corner, `make steps` reads the major-step errors of the extracted array at tt, slow and fast, and `make model-checks` reruns the block benches at slow with ngspice's model checks on. Their results are in doc/design_notes.rst. `make layout-png` redraws doc/cap_array_layout.png from the layout.
 
-Every whole-circuit deck runs the controller inside ngspice through d_cosim and Icarus, with the core, the kit's buffer cells between them, and the clock and threshold through 10 kΩ with 5 ns edges. The capacitor array is its extraction with parallel devices merged (44 MOS, where a flat extraction holds 520), and with its MIM units joined by net pair and size (11 instances, where Magic writes 346 with the dummies). Gear integration, a maximum step of 100 ns and ngspice's default charge tolerance are used throughout. A maximum step of 1 µs let the simulated comparator delays wander between races at 85 °C. The arbiter's hold capacitors keep one step that carries a request edge from flipping the latch, but only at 100 ns: at 200 ns a flip came back. The linear solver is ngspice's sparse solver, not KLU. The readout fails any run in which both grants were high in turn within one race.
+Every whole-circuit deck runs the controller inside ngspice through d_cosim and Icarus, with the core, the kit's buffer cells between them, and the clock and threshold through 10 kΩ with 5 ns edges. The capacitor array is its extraction with parallel devices merged (44 MOS, where a flat extraction holds 520), and with its MIM units joined by net pair and size (11 instances, where Magic writes 346 with the dummies). Gear integration, a maximum step of 100 ns and ngspice's default charge tolerance are used throughout. A maximum step of 1 µs let the simulated comparator delays wander between races at 85 °C. The arbiter's latch is slow on purpose (edges of 150 to 300 ns), so that no single time step holds a whole decision and flips it. The linear solver is ngspice's sparse solver, not KLU. The readout fails any run in which both grants were high in turn within one race.
 
 Run times of the clean-clone `.ci/run` of commit 09f78b0, with an empty HOME, on this machine's 8 cores and with nothing else running: 61.0 minutes wall time and 457 CPU-minutes (`time`: user 454.2 min, sys 3.2 min), against an aim of 30 minutes. The run of 7e46635 took 64.5 minutes and 474 CPU-minutes with three scratch simulations sharing the machine for its last 13 minutes. ngspice's own analysis time of the whole-circuit runs of 09f78b0, with eight runs sharing the machine:
 
