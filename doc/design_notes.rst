@@ -192,6 +192,28 @@ Temperatures between the ends
 
    Five runs gave a valid code within the +-3 LSB of the typical row. The run at fast and 0 C failed the readout's grant check in the calibration race released at 644 us: both requests rose in the same 12 ns time step, the latch came out of that step with the DAC grant high, and in the next step of 3.7 ns it went over to the reference, which the controller then read. Two requests inside one time step are a tie at the simulation's time resolution (12 ns is about 0.3 LSB here), and either decision is right for it, but no grant may change once given, so the run counts as failed. It stands in the pending list as arbiter_tie_within_a_step. At commit 0789557 (chgtol 1 fC, no clamp) tt and slow at 0 and 50 C read the same codes within 1 LSB (tt 50 C gave 645).
 
+   The same conversions on commit 43ff0da, with the slow arbiter latch and chgtol at its default (the ``signoff sim`` command of ``make temperatures``, three corners side by side), all gave a valid code and passed the grant check:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - code, error at 0 C
+        - code, error at 50 C
+        - first code (ms)
+      * - tt
+        - 384, -0.33 LSB
+        - 645, -1.37 LSB
+        - 1.348 / 1.330
+      * - slow
+        - 379, -0.71 LSB
+        - 641, -0.42 LSB
+        - 1.546 / 1.546
+      * - fast
+        - 388, -2.19 LSB
+        - 651, -1.42 LSB
+        - 1.168 / 1.176
+
 Arbiter flips under the sharper request edges
    The comparator's new output inverters give request edges of about 170 ps. In the ripple bench at fast, before the ripple started, the latch flipped in three races with chgtol=1e-15: one time step of about 30 ns carried req_ref through its whole edge, and in the 2.5 ns step that carried req_dac 31 ns later the latch landed in the DAC state. ngspice starts each Newton solve from the previous point, and with both a full input swing and a latch of a few fF in one step it can converge to the other stable state. A short run of the same deck with chgtol=1e-16 had no flip up to 640 us, where a 20 ns maximum step also worked at 1.9 times the cost, and 10 fF on each latch node did not help. CI then runs with chgtol=1e-16, and its conversion at tt and -40 C still flipped once (race released at 674 us, a 24.5 ns step over req_ref and a 2.2 ns step over req_dac). Short runs of that deck up to 712 us with chgtol=1e-17 (6% more time points) or with the last output inverter lengthened from L=0.15 to L=1 (1% more) had no flip there, but the fast deck run to 1.11 ms with chgtol=1e-16 still flipped with either change: in races released at 644 and 1040 us with chgtol=1e-17, and at 1040 us with the longer inverter. Neither is a fix, so neither is taken. The next step is to keep the solver from taking a request edge and the latch's answer in one step, for example with a maximum step near 10 ns during each race's crossing window only, or an arbiter whose decision does not rest on a few-fF node.
 
@@ -217,7 +239,7 @@ A slow arbiter latch
 
    The capacitors alone do not make the latch immune. With a maximum step of 200 ns the conversion at fast and 85 C flipped in the race released at 1072 us, and a rerun that saved the latch's nodes showed how. One step of 49.8 ns carried both requests from 0 to 1.98 V and left the latch in the DAC state (hold_dac at 0.015 V), and the next step of 18.2 ns, with both requests steady, ended in the reference state (hold_dac at 1.897 V). The circuit has no path for that, since hold_ref can only fall through a device whose gate is hold_dac. Three more changes were tried at 200 ns, and none is kept. With another 100 fF on each request line, the same run flipped in the race released at 1080 us. A filter of 100 kOhm (res_xhigh_po) and 100 fF on each request passed the conversions and the ripple runs at fast and half_ref at tt. But in the clean-clone CI of df8fdbc the ripple run at tt with no start delay lost its DAC comparator: in a step that carried a request edge the filter node jumped to 332 V, where the kit's resistor model turns negative, and ran away to over 20 kV, so req_dac stayed at -0.92 V and only two rippled conversions came. The readout took those two as a result, so it now fails a ripple run with fewer than four rippled conversions. A transmission gate (L=2) into the same 100 fF avoids the resistor model, but the conversion at fast and 85 C flipped again (race released at 530 us), because one 49.2 ns step carried the DAC request through the filter and the latch. At 100 ns the capacitors alone had no flip in the runs above, but the clean-clone CI of e06aa11 (capacitors, default chgtol, 100 ns) flipped in the supply run at slow, in the race released at 2014 us: one 40.7 ns step carried req_dac and the DAC grant, and the next, 16 ns, carried req_ref and ended in the reference state. That CI was stopped there.
 
-   So the latch itself is now slow. Its eight devices are W=0.42 L=8, and with the 200 fF on each hold node a hold node takes 150 to 300 ns to switch at tt, longer than the solver's 100 ns maximum step, and a grant follows its request by about 95 ns. No step can then carry a whole decision, and the Newton start of the next step stays close to the answer. The size passes ngspice's own model checks at tt, ss, ff, sf and fs at -40 and 85 C. On this latch, with chgtol at its default, the conversions at fast with a 200 ns maximum step (the case that flipped above) gave codes 182 and 841, the supply run at slow a shift of 0, and half_ref at tt -1 to 0 LSB over the ten samples. None of these runs had a flip, and every race, requests in one step included, ended with one grant, so the controller's tie rule was not needed. The decks keep the 100 ns maximum step, and no filter is used.
+   So the latch itself is now slow. Its eight devices are W=0.42 L=8, and with the 200 fF on each hold node a hold node takes 150 to 300 ns to switch at tt, longer than the solver's 100 ns maximum step, and a grant follows its request by about 95 ns. No step can then carry a whole decision, and the Newton start of the next step stays close to the answer. The size passes ngspice's own model checks at tt, ss, ff, sf and fs at -40 and 85 C. On this latch, with chgtol at its default, the conversions at fast with a 200 ns maximum step (the case that flipped above) gave codes 182 and 841, the supply run at slow a shift of 0, and half_ref at tt -1 to 0 LSB over the ten samples. None of these runs had a flip, and every race, requests in one step included, ended with one grant, so the controller's tie rule was not needed. The decks keep the 100 ns maximum step, and no filter is used. In the clean-clone CI of 43ff0da every whole-circuit run passed the grant check, calibration_unity read -1 to +1 LSB over its 20 samples, and the run took 36.1 minutes and 268 CPU-minutes against 61.0 and 457 for 09f78b0. The block benches moved little with the default chgtol, but p at fast read 8.49 LSB against 8.45, 0.015 LSB inside its window.
 
 Small bits about the centre
    We tried to move bit 2 into the array as two point-symmetric halves beside bit 3's half-size units (row 7, column 7 and row 8, column 8). Each half is a MIM rectangle 1.53 um wide on its own shielded middle track, and bit 3 moves to the far side of its cell. Bits 1 and 0 were not drawn, because the centre track of bit 2 alone carried 21.6 fF to VSS and 2.2 fF to other plates, about as much as bit 1 (22.5 fF at tt) and twice bit 0 (11.3 fF). Three trims were measured on the extracted layout, as uncommitted changes to commit 4f6eb4f, with ``signoff run signoff/cap_array.toml``, ``make steps`` and ``signoff sim signoff/simtherm.toml cap_array``. Every one was DRC clean and matched LVS (295 devices). reference_ratio read 960.7 to 961.5 LSB, and p stayed at 7.45, 6.76 and 8.45 LSB at tt, slow and fast. The steps did not hold, because more than half of bit 2's weight is now wiring, which does not follow the MIM corners. With 1.53 by 2.55 um halves and bit 3 at 3.88 um, code 512 read +1.57 LSB at slow. Retrimmed to 2.74 and 3.91 um, code 512 read +1.35 LSB at slow, and code 4 read -0.13 and +0.22 LSB at slow and fast, against +0.01 and -0.07 with bit 2 in the bank. Bit 8 at 6.29 um then moved the slow error to code 256 (+1.24 LSB). Bit 2 stays in the bank, and so do bits 1 and 0.

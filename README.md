@@ -20,34 +20,36 @@ A reference current I_REF charges the fixed capacitor C_REF, and the difference 
 
 ## Results
 
-All figures below come from the clean-clone `.ci/run` of commit 7e46635 (its `signoff run` of `simtherm.toml` and `cap_array.toml`), unless a row says otherwise. The clean-clone `.ci/run` of 09f78b0, which changes only documents and the pending list, repeated every whole-circuit figure exactly and ended in SIGNOFF OPEN for `simtherm.toml` and SIGNOFF PASS for `cap_array.toml`, with exit 0. Whole-circuit rows are simulated in ngspice on the schematic netlists of ptat_core, iref_gen, subtractor, comparator and arbiter, with the capacitor array as the merged extraction of its drawn layout. Limits are the specification's.
+All figures below come from the clean-clone `.ci/run` of commit 43ff0da (its `signoff run` of `simtherm.toml` and `cap_array.toml`), unless a row says otherwise. `simtherm.toml` ended in SIGNOFF OPEN, with every failed item on the pending list, and `cap_array.toml` in SIGNOFF PASS. Whole-circuit rows are simulated in ngspice on the schematic netlists of ptat_core, iref_gen, subtractor, comparator and arbiter, with the capacitor array as the merged extraction of its drawn layout. Limits are the specification's.
 
 | row | limit | tt 27 °C | tt -40 / 85 °C | slow -40 / 85 °C | fast -40 / 85 °C | bench |
 |---|---|---|---|---|---|---|
-| start-up to first valid code | ≤ 2.0 ms | 1.362 ms | 1.368 / 1.328 ms | 1.562 / 1.510 ms | 1.174 / 1.174 ms | conversion |
+| start-up to first valid code | ≤ 2.0 ms | 1.364 ms | 1.364 / 1.324 ms | 1.562 / 1.518 ms | 1.178 / 1.166 ms | conversion |
 | code − 960·I_SUB/I_REF (typical) | ±3 LSB | −1.23 LSB | | | | conversion |
-| code − 960·I_SUB/I_REF (corners) | ±6 LSB | | −0.69 / −0.05 LSB | +0.03 / +0.39 LSB | −2.53 / −1.59 LSB | conversion |
-| output code | 0 to 1023 | 524 | 178 / 835 | 174 / 830 | 182 / 840 | conversion |
-| unity code u before calibration, u − 960 | printed | −7 | −8 / −8 | −7 / −7 | −8 / −7 | conversion |
+| code − 960·I_SUB/I_REF (corners) | ±6 LSB | | −0.88 / −1.05 LSB | +0.03 / −1.61 LSB | −2.53 / −0.60 LSB | conversion |
+| output code | 0 to 1023 | 524 | 178 / 834 | 174 / 828 | 182 / 841 | conversion |
+| unity code u before calibration, u − 960 | printed | −7 | −6 / −7 | −6 / −6 | −7 / −7 | conversion |
 | supply shift, 1.62 to 1.98 V | ±2 LSB | 0 LSB | | 0 LSB (-40 °C) | 0 LSB (85 °C) | supply |
-| ripple shift, 100 mV at 1 MHz, worst of 8 phases | ±3 LSB (stretch ±1) | 1 LSB (1 at every phase) | | 1 LSB at -40 °C (1 at every phase) | 0 LSB at 85 °C (0 at every phase) | ripple |
-| half current, code − 960 after calibration, 10 samples | ±2 LSB | −1 to +1 LSB over 9 samples; sample 7 gave no value (missed, see below) | | −1 to +1 LSB (-40 °C) | | half_ref |
-| u − 960 before calibration, 10 mismatch samples | printed | −19 to +2 LSB (9 samples) | | −20 to +3 LSB (-40 °C) | | half_ref |
+| ripple shift, 100 mV at 1 MHz, worst of 8 phases | ±3 LSB (stretch ±1) | 1 LSB (1 at every phase) | | 0 LSB at -40 °C (0 at every phase) | 1 LSB at 85 °C (1 at two of 8 phases) | ripple |
+| half current, code − 960 after calibration, 10 samples | ±2 LSB | −1 to 0 LSB | | −1 to +1 LSB (-40 °C) | | half_ref |
+| u − 960 before calibration, 10 mismatch samples | printed | −20 to +2 LSB | | −20 to +3 LSB (-40 °C) | | half_ref |
 
-In that run `simtherm.toml` ended in SIGNOFF FAIL. At tt, mismatch sample 7 of half_ref failed the readout's grant check: in a near-tie race of the half-mode conversion, one time step of 14 ns carried the DAC request and grant, the next of 4.4 ns carried the reference request, and the latch came out in the other state. A rerun of that deck flipped in the same step. calibration_unity now stands in `signoff/pending` with that sample, next to arbiter_tie_within_a_step; doc/design_notes.rst has the details. Every other item that failed was already on the pending list. Outside CI, the conversion at fast and 0 °C of commit ce7f850 had a flip of the same kind.
+Every whole-circuit run passed the readout's grant check, so no race had both grants high in turn. Two earlier clean-clone runs, of commits df8fdbc and e06aa11 with arbiter changes that were then dropped, each lost one run (a ripple run at tt and the supply run at slow); doc/design_notes.rst tells how, and why the arbiter's latch is now slow.
 
 Block rows, from the same run, at each corner's own supply and at -40 and 85 °C where the bench sweeps temperature:
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | least bias branch current, -40 / 85 °C | ≥ 50 nA (project goal 59 nA) | 70.9 / 73.8 nA | 61.3 / 64.1 nA | 84.0 / 87.0 nA | bias |
-| OTA loop phase margin, -40 / 85 °C | ≥ 45° | 68.8 / 80.5° | 71.4 / 84.0° | 66.3 / 76.8° | ota_loop |
+| OTA loop phase margin, -40 / 85 °C | ≥ 45° | 68.8 / 80.8° | 70.9 / 84.0° | 66.2 / 76.8° | ota_loop |
 | PTAT start-up to 1%, -40 / 85 °C | ≤ 250 µs | 103.2 / 101.8 µs | 111.3 / 103.4 µs | 101.9 / 101.3 µs | ptat_start |
 | 960·I_SUB/I_REF shift, 1.62 to 1.98 V (project row) | ±0.5 LSB | 0.030 | 0.112 | 0.053 | line |
-| fixed ramp_dac capacitance p (project row) | 6.5 to 8.5 LSB | 7.45 LSB | 6.76 LSB | 8.45 LSB | cap_array |
+| fixed ramp_dac capacitance p (project row) | 6.5 to 8.5 LSB | 7.47 LSB | 6.75 LSB | 8.49 LSB | cap_array |
 | comparator tail headroom at VTH (project row) | ≥ 100 mV | 633 mV | 273 mV | 974 mV | comparator |
 | ratio shift of the ramp sources from I_REF to I_REF/2, sigma of 10 samples (project row) | ≤ 0.5 LSB | 0.13 LSB | 0.34 LSB | | mismatch |
 | unity offset of the ramp sources before calibration, sigma of 10 samples (project row) | ≤ 6 LSB | 4.43 LSB | 4.89 LSB | | mismatch |
+
+p at fast moved from 8.45 to 8.49 LSB when the charge tolerance went back to its default (see doc/design_notes.rst), which leaves 0.015 LSB to the top of its window.
 
 In that run signoff noted that the operating points of the ota_loop bench converged only through ngspice's transient fallback. The bench asks for it (`optran`), because the PTAT core also has a zero-current operating point, and it fails a run whose VBE loop has not settled to within 5 mV.
 
@@ -70,16 +72,16 @@ Outside CI, `make crossings` runs each block's bench at the crossings of the ran
 
 Every whole-circuit deck runs the controller inside ngspice through d_cosim and Icarus, with the core, the kit's buffer cells between them, and the clock and threshold through 10 kΩ with 5 ns edges. The capacitor array is its extraction with parallel devices merged (44 MOS, where a flat extraction holds 520), and with its MIM units joined by net pair and size (11 instances, where Magic writes 346 with the dummies). Gear integration, a maximum step of 100 ns and ngspice's default charge tolerance are used throughout. A maximum step of 1 µs let the simulated comparator delays wander between races at 85 °C. The arbiter's latch is slow on purpose (edges of 150 to 300 ns), so that no single time step holds a whole decision and flips it. The linear solver is ngspice's sparse solver, not KLU. The readout fails any run in which both grants were high in turn within one race.
 
-Run times of the clean-clone `.ci/run` of commit 09f78b0, with an empty HOME, on this machine's 8 cores and with nothing else running: 61.0 minutes wall time and 457 CPU-minutes (`time`: user 454.2 min, sys 3.2 min), against an aim of 30 minutes. The run of 7e46635 took 64.5 minutes and 474 CPU-minutes with three scratch simulations sharing the machine for its last 13 minutes. ngspice's own analysis time of the whole-circuit runs of 09f78b0, with eight runs sharing the machine:
+Run times of the clean-clone `.ci/run` of commit 43ff0da, with an empty HOME, on this machine's 8 cores and with nothing else running: 36.1 minutes wall time and 268 CPU-minutes (`time`: user 265.6 min, sys 2.2 min), against an aim of 30 minutes. The run of 09f78b0, with chgtol at 0.1 fC and the arbiter's fast latch, took 61.0 minutes and 457 CPU-minutes. ngspice's own analysis time of the whole-circuit runs of 43ff0da, with eight runs sharing the machine:
 
 | bench | runs | simulated | analysis time of one run | analysis time, all runs |
 |---|---|---|---|---|
-| conversion | 7 | power-up to the first valid code, 1.17 to 1.56 ms | 6.6 to 8.7 min | 51 min |
-| supply | 3 | two conversions, VDD stepped before the second | 7.6 to 9.9 min | 27 min |
-| ripple | 6 | one clean and four rippled conversions | 26.8 to 39.4 min | 199 min |
-| half_ref | 20 | calibration and one conversion in half mode | 7.5 to 10.7 min | 175 min |
+| conversion | 7 | power-up to the first valid code, 1.17 to 1.56 ms | 3.9 to 4.7 min | 30 min |
+| supply | 3 | two conversions, VDD stepped before the second | 4.2 to 5.8 min | 15 min |
+| ripple | 6 | one clean and four rippled conversions | 14.9 to 21.7 min | 111 min |
+| half_ref | 20 | calibration and one conversion in half mode | 4.1 to 5.7 min | 99 min |
 
-The array's MIM units merged in the extraction took 15% off a conversion at the same time points (see doc/design_notes.rst); the clean-clone run of 53b8b3b, before the changes to the comparator, mirrors and array, took 57.1 minutes and 439 CPU-minutes. Those runs were not made side by side, so the difference is not split between the changes. The slowest ripple run alone is longer than the aim, and on a 2-core machine the same work would take about 457 / 2 = 229 minutes, well over CI's 2-hour limit. This stands in `signoff/pending` as whole_circuit_cpu, with the levers tried.
+Most of the saving comes from the charge tolerance at its default, which the slow arbiter latch allows (see doc/design_notes.rst): half_ref at tt takes about 37k time points a run against 53k at 0.1 fC. On a 2-core machine the same work would take about 268 / 2 = 134 minutes, over CI's 2-hour limit, and the whole run is still 6 minutes over the aim. This stands in `signoff/pending` as whole_circuit_cpu, with the levers tried.
 
 ## Files
 
