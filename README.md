@@ -72,7 +72,7 @@ Outside CI, `make crossings` runs each block's bench at the crossings of the ran
 
 Every whole-circuit deck runs the controller inside ngspice through d_cosim and Icarus, with the core, the kit's buffer cells between them, and the clock and threshold through 10 kΩ with 5 ns edges. The capacitor array is its extraction with parallel devices merged (44 MOS, where a flat extraction holds 520), and with its MIM units joined by net pair and size (11 instances, where Magic writes 346 with the dummies). Gear integration, a maximum step of 100 ns and ngspice's default charge tolerance are used throughout. A maximum step of 1 µs let the simulated comparator delays wander between races at 85 °C. The arbiter's latch is slow on purpose (edges of 150 to 300 ns), so that no single time step holds a whole decision and flips it. The linear solver is ngspice's sparse solver, not KLU. The readout fails any run in which both grants were high in turn within one race.
 
-Run times of the clean-clone `.ci/run` of commit 43ff0da, with an empty HOME, on this machine's 8 cores and with nothing else running: 36.1 minutes wall time and 268 CPU-minutes (`time`: user 265.6 min, sys 2.2 min), against an aim of 30 minutes. The run of 09f78b0, with chgtol at 0.1 fC and the arbiter's fast latch, took 61.0 minutes and 457 CPU-minutes. ngspice's own analysis time of the whole-circuit runs of 43ff0da, with eight runs sharing the machine:
+Run times of the clean-clone `.ci/run` of commit 43ff0da, with an empty HOME, on this machine's 8 cores and with nothing else running: 36.1 minutes wall time and 268 CPU-minutes (`time`: user 265.6 min, sys 2.2 min), against an aim of 30 minutes. A second clean-clone run, of 4e34282 (documents and pending reasons changed only), repeated every figure and took 42.0 minutes and 314 CPU-minutes, which shows how much this shared machine moves. The run of 09f78b0, with chgtol at 0.1 fC and the arbiter's fast latch, took 61.0 minutes and 457 CPU-minutes. ngspice's own analysis time of the whole-circuit runs of 43ff0da, with eight runs sharing the machine:
 
 | bench | runs | simulated | analysis time of one run | analysis time, all runs |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ Run times of the clean-clone `.ci/run` of commit 43ff0da, with an empty HOME, on
 | ripple | 6 | one clean and four rippled conversions | 14.9 to 21.7 min | 111 min |
 | half_ref | 20 | calibration and one conversion in half mode | 4.1 to 5.7 min | 99 min |
 
-Most of the saving comes from the charge tolerance at its default, which the slow arbiter latch allows (see doc/design_notes.rst): half_ref at tt takes about 37k time points a run against 53k at 0.1 fC. On a 2-core machine the same work would take about 268 / 2 = 134 minutes, over CI's 2-hour limit, and the whole run is still 6 minutes over the aim. This stands in `signoff/pending` as whole_circuit_cpu, with the levers tried.
+Most of the saving comes from the charge tolerance at its default, which the slow arbiter latch allows (see doc/design_notes.rst): half_ref at tt takes about 37k time points a run against 53k at 0.1 fC. On a 2-core machine the same work would take about 268 / 2 = 134 minutes (157 by the second run), over CI's 2-hour limit, and the whole run is still 6 to 12 minutes over the aim. This stands in `signoff/pending` as whole_circuit_cpu, with the levers tried.
 
 ## Files
 
