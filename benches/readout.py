@@ -245,10 +245,11 @@ def ripple(data):
             shifts.append(code - clean)
     if clean is None or not shifts:
         raise ReadoutError("no clean conversion followed by a rippled one")
+    listed = " ".join(map(str, shifts))
     if len(shifts) < RIPPLE_PHASES:
-        raise ReadoutError(f"{len(shifts)} rippled conversions of {RIPPLE_PHASES}, shifts {' '.join(map(str, shifts))}")
+        raise ReadoutError(f"{len(shifts)} rippled conversions of {RIPPLE_PHASES}, shifts {listed}")
     figures = {"code_clean": clean, "ripple_conversions": len(shifts), "shift_lsb": worst(shifts)}
-    return figures, [f"shift of each rippled conversion: {' '.join(map(str, shifts))}"]
+    return figures, [f"shift of each rippled conversion: {listed}"]
 
 
 def half_ref(data):
