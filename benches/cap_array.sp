@@ -28,6 +28,9 @@ xcmp_ref vdd 0 ramp_ref vth vp vpc req_ref comparator
 xcmp_dac vdd 0 ramp_dac vth vp vpc req_dac comparator
 .csparam supply = {vdd}
 
+* the controller's p (FIXED_CAP_QUARTER_LSB / 4 in simtherm_ctrl.sv)
+.csparam p_controller = 7.5
+
 * measurements
 .control
 set num_threads=1
@@ -53,7 +56,8 @@ if t_release_off > 0 and t_release_code > 0 and t_off > t_release_off and t_code
   let p_lsb = charge_off/charge_lsb
   let c_lsb_ff = charge_lsb/0.6*1e15
   let c_ref_lsb = charge_ref/charge_lsb
-  print p_lsb c_lsb_ff c_ref_lsb
+  let p_offset_lsb = p_lsb - p_controller
+  print p_lsb p_offset_lsb c_lsb_ff c_ref_lsb
 else
   echo "cap_array: a ramp did not reach 0.6 V"
 end

@@ -3,14 +3,14 @@
 // Controller of simtherm. After reset it waits for the bias, then runs a
 // ten-race successive-approximation search with cal high to find the unity
 // code u, and then converts back to back. Each result c is normalized to
-// round(960*(2c + 1 + 2p)/(2u + 1 + 2p)) by a shift-subtract divider that
+// round(960*(4c + 2 + 4p)/(4u + 2 + 4p)) by a shift-subtract divider that
 // reuses the search register. A race in which a request never arrives within
 // 64 cycles, and a search that ends at 0 or 1023 (a dead ramp), raise error,
 // publish nothing and start calibration again.
 
 module simtherm_ctrl #(
-    // p = 7.5 LSB, from the cap_array bench on the extracted array at tt and 27 C (7.70)
-    parameter int FIXED_CAP_HALF_LSB = 15
+    // p in quarter LSB: 7.5 LSB, the middle of p over the corners on the extracted array
+    parameter int FIXED_CAP_QUARTER_LSB = 30
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -38,8 +38,8 @@ module simtherm_ctrl #(
   localparam int DivideSteps = 10;
   localparam int FullScale = 960;
 
-  // divider widths, from the largest 2c + 1 + 2p and 2u + 1 + 2p
-  localparam int TermMax = 2 * 1023 + 1 + FIXED_CAP_HALF_LSB;
+  // divider widths, from the largest 4c + 2 + 4p and 4u + 2 + 4p
+  localparam int TermMax = 4 * 1023 + 2 + FIXED_CAP_QUARTER_LSB;
   localparam int DivisorWidth = $clog2(2 * TermMax + 1);
   localparam int DividendWidth = $clog2((2 * FullScale + 1) * TermMax + 1);
 
@@ -126,12 +126,12 @@ module simtherm_ctrl #(
   logic [DivisorWidth:0] shifted;
   logic overflow, fits;
 
-  // With n = 2c + 1 + 2p and d = 2u + 1 + 2p we divide 1920n + d by 2d, which
+  // With n = 4c + 2 + 4p and d = 4u + 2 + 4p we divide 1920n + d by 2d, which
   // rounds 960n/d half up. A head at or above the divisor means a quotient of
   // 1024 or more, which is clipped to 1023 without dividing.
-  assign divisor = DivisorWidth'(2 * (2 * unity + 1 + FIXED_CAP_HALF_LSB));
-  assign dividend = DividendWidth'(2 * FullScale * (2 * search + 1 + FIXED_CAP_HALF_LSB)
-                                   + (2 * unity + 1 + FIXED_CAP_HALF_LSB));
+  assign divisor = DivisorWidth'(2 * (4 * unity + 2 + FIXED_CAP_QUARTER_LSB));
+  assign dividend = DividendWidth'(2 * FullScale * (4 * search + 2 + FIXED_CAP_QUARTER_LSB)
+                                   + (4 * unity + 2 + FIXED_CAP_QUARTER_LSB));
   assign dividend_head = dividend[DividendWidth-1:10];
   assign overflow = dividend_head >= divisor;
   assign shifted = {remainder, search[9]};

@@ -4,7 +4,7 @@
 
 module ctrl_smoke;
 
-  localparam int FixedCapHalfLsb = 10;
+  localparam int FixedCapQuarterLsb = 23;
   localparam int Period = 2000;
   localparam int RaceTime = 31_013;
   localparam int RaceCycles = 64;
@@ -19,7 +19,7 @@ module ctrl_smoke;
   logic rst_ramp, cal, half, valid, error;
   logic [9:0] dac, code, unity;
 
-  simtherm_ctrl #(.FIXED_CAP_HALF_LSB(FixedCapHalfLsb)) dut (.*);
+  simtherm_ctrl #(.FIXED_CAP_QUARTER_LSB(FixedCapQuarterLsb)) dut (.*);
 
   always #(Period / 2) clk = ~clk;
 
@@ -35,8 +35,8 @@ module ctrl_smoke;
   endtask
 
   function automatic int expected_code(int c, int u);
-    int numerator = 960 * (2 * c + 1 + FixedCapHalfLsb);
-    int denominator = 2 * u + 1 + FixedCapHalfLsb;
+    int numerator = 960 * (4 * c + 2 + FixedCapQuarterLsb);
+    int denominator = 4 * u + 2 + FixedCapQuarterLsb;
     int rounded = (2 * numerator + denominator) / (2 * denominator);
     return rounded > 1023 ? 1023 : rounded;
   endfunction
