@@ -5,7 +5,9 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ptat_core iref_gen subtractor cap_array comparator arbiter
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-PYTHON ?= python3
+# The kit's Python has the klayout module, which the array's GDS check reads.
+PYTHON_EXE ?= /opt/eda/bin/python3
+PYTHON ?= $(PYTHON_EXE)
 
 .PHONY: all netlists sim check tools signoff clean crossings temperatures model-checks steps
 

@@ -20,13 +20,14 @@ build/netlists/cap_array_drawn.spice: build/netlists/cap_array.spice
 
 # Parallel devices merged keep whole-circuit runs fast. A merged device gets mult as well as m,
 # so that mismatch draws the sigma of all its units rather than one unit's. Magic leaves the
-# MIM units apart, so merge_caps.py joins them the same way.
+# MIM units apart and writes one finger's junctions for a merged transistor, so merge_caps.py
+# joins the units and takes the junctions from the flat extraction.
 layout-extract: build/extracted/cap_array_merged.spice
 
 build/extracted/cap_array_merged.spice: build/layout/cap_array.gds layout/extract.tcl layout/merge_caps.py
 	$(MAGIC) layout/extract.tcl </dev/null
 	sed -i 's/ M=\([0-9][0-9]*\)$$/ mult=\1 m=\1/' $@
-	$(PYTHON) layout/merge_caps.py $@
+	$(PYTHON) layout/merge_caps.py $@ build/extracted/cap_array_flat.spice
 	@test $$(grep -c '^X.*fet_01v8' $@) -eq 44 || { rm -f $@; exit 1; }
 
 # picture of the layout for the documents
