@@ -96,6 +96,7 @@ foreach level 0 1
       echo $branch = $&value
       if value < least
         let least = value
+        set least_branch = $branch
       end
     end
     let is_name = 1 - is_name
@@ -105,13 +106,14 @@ foreach level 0 1
   let i_ota_tail_na = i_ota_out_na + i_ota_load_na
   let i_sub_na = 1e9*abs(@m.xsub.xmtop_sub.msky130_fd_pr__nfet_01v8[id][end])
   let i_ramp_dac_na = 1e9*abs(@m.xsub.xmcas_out_dac.msky130_fd_pr__pfet_01v8[id][end])
-  let ratio_code = 960*i_ramp_dac_na/i_ramp_ref_na
   echo i_ota_tail_na = $&i_ota_tail_na
   echo ve_v = $&ve
   echo i_sub_na = $&i_sub_na
   echo i_ramp_dac_na = $&i_ramp_dac_na
-  echo ratio_code = $&ratio_code
+  echo least branch with half at $level is $least_branch
   if $level = 0
+    let ratio_code = 960*i_ramp_dac_na/i_ramp_ref_na
+    echo ratio_code = $&ratio_code
     set plot_low = $curplot
     let i_branch_min_low_na = least
     echo i_branch_min_low_na = $&least
@@ -121,17 +123,17 @@ foreach level 0 1
   end
 end
 
-* supply currents with half low
+* Supply currents with half low. The core holds two comparators and the bench one.
 let i_supply_ptat_na = -1e9*{$plot_low}.s_ptat
 let i_supply_iref_na = -1e9*{$plot_low}.s_iref
 let i_supply_sub_na = -1e9*{$plot_low}.s_sub
 let i_supply_cmp_na = -1e9*{$plot_low}.s_cmp
-let i_supply_total_na = i_supply_ptat_na + i_supply_iref_na + i_supply_sub_na + i_supply_cmp_na
+let i_supply_core_na = i_supply_ptat_na + i_supply_iref_na + i_supply_sub_na + 2*i_supply_cmp_na
 echo i_supply_ptat_na = $&i_supply_ptat_na
 echo i_supply_iref_na = $&i_supply_iref_na
 echo i_supply_sub_na = $&i_supply_sub_na
 echo i_supply_cmp_na = $&i_supply_cmp_na
-echo i_supply_total_na = $&i_supply_total_na
+echo i_supply_core_na = $&i_supply_core_na
 
 let i_branch_min_na = min({$plot_low}.i_branch_min_low_na, i_branch_min_high_na)
 echo i_branch_min_na = $&i_branch_min_na
