@@ -243,3 +243,11 @@ A slow arbiter latch
 
 Small bits about the centre
    We tried to move bit 2 into the array as two point-symmetric halves beside bit 3's half-size units (row 7, column 7 and row 8, column 8). Each half is a MIM rectangle 1.53 um wide on its own shielded middle track, and bit 3 moves to the far side of its cell. Bits 1 and 0 were not drawn, because the centre track of bit 2 alone carried 21.6 fF to VSS and 2.2 fF to other plates, about as much as bit 1 (22.5 fF at tt) and twice bit 0 (11.3 fF). Three trims were measured on the extracted layout, as uncommitted changes to commit 4f6eb4f, with ``signoff run signoff/cap_array.toml``, ``make steps`` and ``signoff sim signoff/simtherm.toml cap_array``. Every one was DRC clean and matched LVS (295 devices). reference_ratio read 960.7 to 961.5 LSB, and p stayed at 7.45, 6.76 and 8.45 LSB at tt, slow and fast. The steps did not hold, because more than half of bit 2's weight is now wiring, which does not follow the MIM corners. With 1.53 by 2.55 um halves and bit 3 at 3.88 um, code 512 read +1.57 LSB at slow. Retrimmed to 2.74 and 3.91 um, code 512 read +1.35 LSB at slow, and code 4 read -0.13 and +0.22 LSB at slow and fast, against +0.01 and -0.07 with bit 2 in the bank. Bit 8 at 6.29 um then moved the slow error to code 256 (+1.24 LSB). Bit 2 stays in the bank, and so do bits 1 and 0.
+
+OTA tail halved in half mode
+   The OTA tail (Mtail, three units) mirrored vn_ref, and ``half`` doubles the diode behind vn_ref, so the tail halved together with every ramp copy. The bias bench held half low and never saw it. It now runs twice, once with half low and once with half high from power-up, and on the circuit of commit 4316706 it read 37.7 nA a side at tt and -40 C with half high (37.6 at 85 C), against 75.9 with half low. A tail copied from the VBE/R branch alone would have a zero-current state, because Ccomp pulls vg_out up during the supply ramp, and a tail from PTAT units would add about 120 nA to the core. So Mtail_half, three more units with their gate on vn_half, sits beside Mtail, and half switches it in together with Mtop_half. The tail keeps its current and its start-up path through the PTAT share in both modes. With half low Mhalf_off holds its gate at VSS, and iref_gen's supply current at tt and -40 C reads 639.65 nA, as before.
+
+   On the schematic at commit 4ff1cd2 (``signoff sim`` of bias at tt, slow and fast, -40 and 85 C) each OTA side carries 64.5 to 89.5 nA in both modes, and the least branch is the same in both modes, 61.3 nA in the comparator follower at slow -40 C. The analog core draws 3.12 uA at tt and 27 C with half low. ptat_start now also holds one I_REF chain with half low and one with half high, each with its own core and subtractor, and I_REF is within 1% of its final value by 109.9 us at slow -40 C in both. A scratch deck stepped half at slow -40, tt 27 and fast 85 C: the ramp_ref current was within 0.05% 27 to 30 us after half rose and 17 us after it fell, well inside the controller's 96 us wait, and the circuit without Mtail_half settled within 0.3 us of that. A scratch copy of ota_loop with half high gave phase margins within 0.3 degrees of half low.
+
+A comparison read as a redirection
+   In an ngspice control block, ``let open = abs(offset_mv) > 5`` writes the value to a file named 5, so the vector holds the offset itself. The first ptat_start deck with the I_REF chains then read both chains as an open VBE loop at tt. A ``let`` uses ``gt`` and ``lt`` for comparisons, while ``if`` compares as expected.
