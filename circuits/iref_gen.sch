@@ -30,7 +30,8 @@ C {sky130_fd_pr/pnp_05v5.sym} 0 260 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 s
 C {devices/lab_pin.sym} 20 230 0 1 {name=l33 lab=ve}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l35 lab=VSS}
-T {larger kit pnp, VBE reaches 0.75 V at -40 C} 40 200 0 0 0.15 0.15 {}
+T {larger kit pnp on Mtop_pnp's current, VBE
+reaches 0.75 V at -40 C} 40 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 260 0 0 {name=Min_p L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 230 0 1 {name=l36 lab=vg_out}
 C {devices/lab_pin.sym} 300 260 0 0 {name=l37 lab=ve}
