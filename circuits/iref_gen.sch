@@ -53,8 +53,8 @@ C {devices/lab_pin.sym} 980 230 0 1 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 980 260 0 1 {name=l47 lab=VDD}
 T {W=1 L=4 puts VSG within 20 mV of Mtop_r's, so
 both drains sit alike. 76 nA at tt, 65 at slow
-85 C. Their mismatch sets more offset than the
-pair (about 2.2 against 1.3 mV)} 1000 200 0 0 0.15 0.15 {}
+85 C. By the kit's threshold matching, their
+mismatch sets more offset than the pair's} 1000 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 260 0 0 {name=Mload_o L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 290 0 1 {name=l48 lab=vg_out}
 C {devices/lab_pin.sym} 1260 260 0 0 {name=l49 lab=load}
