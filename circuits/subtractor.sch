@@ -18,7 +18,8 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=mid_ptat}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vp_ptat}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {12 PTAT quarter units, 3 I_PTAT} 40 -70 0 0 0.15 0.15 {}
+T {12 PTAT quarter units, 3 I_PTAT, 0.25 to 0.5 uA} 40 -70 0 0 0.15 0.15 {}
+T {quarter-unit cascode, as in ptat_core} 400 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=Mcas_ptat L=2 W=1 nf=1 mult=12 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l5 lab=isub}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l6 lab=mid_ptat}
@@ -29,33 +30,36 @@ C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 lab=mid_ref}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l11 lab=vn_ref}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l12 lab=VSS}
-T {5 reference quarter units, 1.25 I_REF} 760 -70 0 0 0.15 0.15 {}
+T {5 reference quarter units, 1.25 I_REF, 0.21 to 0.3 uA} 760 -70 0 0 0.15 0.15 {}
+T {cascode of the I_REF units, as in iref_gen} 1120 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=Mcas_ref L=2 W=1 nf=1 mult=5 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l13 lab=isub}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l14 lab=mid_ref}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l15 lab=vnc_ref}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mtop_sub L=2 W=25 nf=1 mult=4 ad=7.25 pd=50.58 as=7.25 ps=50.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mtop_sub L=5 W=10 nf=1 mult=4 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l17 lab=mid_sub}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l19 lab=isub}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l20 lab=VSS}
-T {I_SUB diode and copy in weak inversion, so their ratio holds from 30 to 220 nA} 40 230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 300 0 0 {name=Mcas_sub L=1 W=25 nf=1 mult=4 ad=7.25 pd=50.58 as=7.25 ps=50.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {I_SUB diode, 31 to 207 nA. W/L of 8, so isub sits 0.37 V or more above VSS at 85 C, room for both devices of the stack} 40 230 0 0 0.15 0.15 {}
+T {on vnc_sub: 0.2 V or more across it and 0.14 V or more below it from -40 to 85 C. On vnc_ref it had 25 mV at 85 C and bowed the copy ratio} 400 230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 300 0 0 {name=Mcas_sub L=2 W=10 nf=1 mult=4 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 270 0 1 {name=l21 lab=isub}
 C {devices/lab_pin.sym} 380 330 0 1 {name=l22 lab=mid_sub}
-C {devices/lab_pin.sym} 340 300 0 0 {name=l23 lab=vnc_ref}
+C {devices/lab_pin.sym} 340 300 0 0 {name=l23 lab=vnc_sub}
 C {devices/lab_pin.sym} 380 300 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=Mtop_subcopy L=2 W=25 nf=1 mult=4 ad=7.25 pd=50.58 as=7.25 ps=50.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=Mtop_subcopy L=5 W=10 nf=1 mult=4 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 270 0 1 {name=l25 lab=mid_subcopy}
 C {devices/lab_pin.sym} 740 330 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l27 lab=isub}
 C {devices/lab_pin.sym} 740 300 0 1 {name=l28 lab=VSS}
-T {I_SUB copy} 760 230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 300 0 0 {name=Mcas_subcopy L=1 W=25 nf=1 mult=4 ad=7.25 pd=50.58 as=7.25 ps=50.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {I_SUB copy, as the diode} 760 230 0 0 0.15 0.15 {}
+T {as Mcas_sub, so both bottoms see the same drain voltage} 1120 230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 300 0 0 {name=Mcas_subcopy L=2 W=10 nf=1 mult=4 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 270 0 1 {name=l29 lab=sub_out}
 C {devices/lab_pin.sym} 1100 330 0 1 {name=l30 lab=mid_subcopy}
-C {devices/lab_pin.sym} 1060 300 0 0 {name=l31 lab=vnc_ref}
+C {devices/lab_pin.sym} 1060 300 0 0 {name=l31 lab=vnc_sub}
 C {devices/lab_pin.sym} 1100 300 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Msub_on L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l33 lab=gate_dac}
@@ -63,6 +67,7 @@ C {devices/lab_pin.sym} 20 630 0 1 {name=l34 lab=sub_out}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l35 lab=cal_b}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l36 lab=VSS}
 T {I_SUB is steered, never switched off, so isub stays put when cal changes. The cascode takes the switch drop} 40 530 0 0 0.15 0.15 {}
+T {takes I_SUB to VDD while cal is high} 400 530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=Msub_dump L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 570 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 380 630 0 1 {name=l38 lab=sub_out}
@@ -73,7 +78,8 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l41 lab=mid_refcopy}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l43 lab=vn_ref}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l44 lab=VSS}
-T {same unit as the I_REF diode in iref_gen. While cal is high it feeds both ramps} 40 830 0 0 0.15 0.15 {}
+T {same unit as the I_REF diode in iref_gen, I_REF of 0.17 to 0.24 uA. While cal is high it feeds both ramps} 40 830 0 0 0.15 0.15 {}
+T {cascode of the I_REF copy} 400 830 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 900 0 0 {name=Mcas_refcopy L=2 W=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 870 0 1 {name=l45 lab=gate_ref}
 C {devices/lab_pin.sym} 380 930 0 1 {name=l46 lab=mid_refcopy}
@@ -97,6 +103,9 @@ C {devices/lab_pin.sym} 740 1230 0 1 {name=l58 lab=vpc_ptat}
 C {devices/lab_pin.sym} 700 1200 0 0 {name=l59 lab=cal_b}
 C {devices/lab_pin.sym} 740 1200 0 1 {name=l60 lab=VSS}
 T {in_dac stops conducting while cal is high, so no current crosses the join} 760 1130 0 0 0.15 0.15 {}
+T {pulls cas_in_dac to VDD while cal is high} 1120 1130 0 0 0.15 0.15 {}
+T {cal_b inverter, no static current} 1480 1130 0 0 0.15 0.15 {}
+T {cal_b inverter} 1840 1130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 1200 0 0 {name=Mcas_off L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1230 0 1 {name=l61 lab=cas_in_dac}
 C {devices/lab_pin.sym} 1100 1170 0 1 {name=l62 lab=VDD}
@@ -142,6 +151,7 @@ C {devices/lab_pin.sym} 20 1770 0 1 {name=l90 lab=VDD}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l91 lab=gate_dac}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l92 lab=VDD}
 T {as Min_ref, I_SUB is copied 1:1} 40 1730 0 0 0.15 0.15 {}
+T {as Mcas_in_ref, switched off while cal is high} 400 1730 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1800 0 0 {name=Mcas_in_dac L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1830 0 1 {name=l93 lab=gate_dac}
 C {devices/lab_pin.sym} 380 1770 0 1 {name=l94 lab=mid_in_dac}
@@ -153,6 +163,7 @@ C {devices/lab_pin.sym} 740 1770 0 1 {name=l98 lab=VDD}
 C {devices/lab_pin.sym} 700 1800 0 0 {name=l99 lab=gate_dac}
 C {devices/lab_pin.sym} 740 1800 0 1 {name=l100 lab=VDD}
 T {as Mout_ref, its partner while cal is high} 760 1730 0 0 0.15 0.15 {}
+T {as Mcas_out_ref, its drain is ramp_dac} 1120 1730 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 1800 0 0 {name=Mcas_out_dac L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1830 0 1 {name=l101 lab=ramp_dac}
 C {devices/lab_pin.sym} 1100 1770 0 1 {name=l102 lab=mid_out_dac}
@@ -165,3 +176,27 @@ T {wire estimate} 40 2030 0 0 0.15 0.15 {}
 C {devices/capa.sym} 360 2100 0 0 {name=Cwire_dac m=1 value=50f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 360 2070 0 1 {name=l107 lab=gate_dac}
 C {devices/lab_pin.sym} 360 2130 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=Mtop_subbias L=8 W=0.84 nf=1 mult=4 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l200 lab=mid_subbias}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l202 lab=vp_ptat}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l203 lab=VDD}
+T {4 PTAT quarter units for the I_SUB cascode bias, I_PTAT of 82 nA (slow -40 C) to 168 nA (fast 85 C)} 40 2330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2400 0 0 {name=Mcas_subbias L=2 W=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 2430 0 1 {name=l204 lab=vnc_sub}
+C {devices/lab_pin.sym} 380 2370 0 1 {name=l205 lab=mid_subbias}
+C {devices/lab_pin.sym} 340 2400 0 0 {name=l206 lab=vpc_ptat}
+C {devices/lab_pin.sym} 380 2400 0 1 {name=l207 lab=VDD}
+T {quarter-unit cascode} 400 2330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2400 0 0 {name=Mbias_sub L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 2370 0 1 {name=l208 lab=vnc_sub}
+C {devices/lab_pin.sym} 740 2430 0 1 {name=l209 lab=foot_sub}
+C {devices/lab_pin.sym} 700 2400 0 0 {name=l210 lab=vnc_sub}
+C {devices/lab_pin.sym} 740 2400 0 1 {name=l211 lab=VSS}
+T {a tenth of Mcas_sub, so vnc_sub follows the cascode VGS over temperature and corner} 760 2330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2400 0 0 {name=Mbias_subfoot L=3 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2370 0 1 {name=l212 lab=foot_sub}
+C {devices/lab_pin.sym} 1100 2430 0 1 {name=l213 lab=VSS}
+C {devices/lab_pin.sym} 1060 2400 0 0 {name=l214 lab=vnc_sub}
+C {devices/lab_pin.sym} 1100 2400 0 1 {name=l215 lab=VSS}
+T {self-cascode foot, 55 to 86 mV. mid_sub sits about UT ln(10 I_PTAT/I_SUB) above it, 0.14 to 0.17 V} 1120 2330 0 0 0.15 0.15 {}
