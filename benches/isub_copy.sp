@@ -42,7 +42,7 @@ foreach celsius -40 85
   meas tran ve find v(xiref.ve) at=400u
 
   if i_diode < 10n or i_diode > 1u or i_copy < 10n or i_copy > 1u
-    echo Error: I_SUB off or out of range at $celsius C, diode $&i_diode A, copy $&i_copy A
+    echo Error: I_SUB off or out of range at $celsius C with $&i_diode A in the diode and $&i_copy A in the copy
     quit 1
   end
   if i_diode_early < 10n or i_copy_early < 10n
@@ -58,7 +58,7 @@ foreach celsius -40 85
   * The 50 us before the reading must not move the ratio, or the bias is still starting.
   let drift_pct = 100*(i_copy_early/i_diode_early - ratio)
   if abs(drift_pct) > 0.005
-    echo Error: bias still settling at $celsius C, the ratio moved by $&drift_pct %
+    echo Error: bias still settling at $celsius C as the ratio moved by $&drift_pct %
     quit 1
   end
 
@@ -84,7 +84,7 @@ let ve_cold = {$plot_cold}.ve
 let ve_hot = {$plot_hot}.ve
 let ve_drop = ve_cold - ve_hot
 if ve_drop < 0.15 or ve_drop > 0.35
-  echo Error: the temperature did not change, VBE $&ve_cold V at -40 C and $&ve_hot V at 85 C
+  echo Error: the temperature did not change as VBE is $&ve_cold V at -40 C and $&ve_hot V at 85 C
   quit 1
 end
 
