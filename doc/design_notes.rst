@@ -243,3 +243,12 @@ A slow arbiter latch
 
 Small bits about the centre
    We tried to move bit 2 into the array as two point-symmetric halves beside bit 3's half-size units (row 7, column 7 and row 8, column 8). Each half is a MIM rectangle 1.53 um wide on its own shielded middle track, and bit 3 moves to the far side of its cell. Bits 1 and 0 were not drawn, because the centre track of bit 2 alone carried 21.6 fF to VSS and 2.2 fF to other plates, about as much as bit 1 (22.5 fF at tt) and twice bit 0 (11.3 fF). Three trims were measured on the extracted layout, as uncommitted changes to commit 4f6eb4f, with ``signoff run signoff/cap_array.toml``, ``make steps`` and ``signoff sim signoff/simtherm.toml cap_array``. Every one was DRC clean and matched LVS (295 devices). reference_ratio read 960.7 to 961.5 LSB, and p stayed at 7.45, 6.76 and 8.45 LSB at tt, slow and fast. The steps did not hold, because more than half of bit 2's weight is now wiring, which does not follow the MIM corners. With 1.53 by 2.55 um halves and bit 3 at 3.88 um, code 512 read +1.57 LSB at slow. Retrimmed to 2.74 and 3.91 um, code 512 read +1.35 LSB at slow, and code 4 read -0.13 and +0.22 LSB at slow and fast, against +0.01 and -0.07 with bit 2 in the bank. Bit 8 at 6.29 um then moved the slow error to code 256 (+1.24 LSB). Bit 2 stays in the bank, and so do bits 1 and 0.
+
+I_SUB copy bowed by its cascode
+   isub sits one VGS of the I_SUB diode above VSS, and with the diode at 4 x W=25 L=2 that was only 0.28 to 0.31 V at 85 C. The cascodes of the diode and its copy shared vnc_ref with the I_REF units, which left the diode's cascode 28, 32 and 25 mV of VDS at 85 C at tt, slow and fast (isub_copy, commit d7880ee), against 4 UT of 124 mV. In that corner of triode the diode's bottom device sees less drain voltage than the copy's, so the copy ratio rose from 1.0010 at -40 C to 1.0042 at 85 C at tt. The ratio changed by 0.327%, 0.273% and 0.392% from -40 to 85 C at tt, slow and fast, about 2.7 LSB at 85 C. A constant ratio is trimmed out, but this change is not.
+
+   The diode and its copy are now 4 x W=10 L=5, a W/L of 8 in the same 200 um2 of gate, which puts isub at 0.37 V or more at 85 C. Their cascodes (4 x W=10 L=2) get a gate of their own, vnc_sub, from four PTAT quarter units (I_PTAT, 82 nA at slow -40 C to 168 nA at fast 85 C) into a self-cascode pair: Mbias_sub, a tenth of the cascode's W/L, over a foot with the same gate. In weak inversion the foot sits at UT ln(1 + 6), and mid_sub sits about UT ln(10 I_PTAT/I_SUB) above it. The threshold drops out, so the bias follows the cascode's VGS over temperature and corner, and the bottom devices get a drain voltage that grows with UT. The simulated foot is 55 to 86 mV, above the 39 to 60 mV of that formula, because the foot runs in moderate inversion.
+
+   isub_copy on commit 6899637 reads a change of +0.005%, +0.010% and -0.0004% at tt, slow and fast. The least cascode VDS is 207 mV (fast, 85 C), and the least bottom VDS is 140 mV at -40 C and 165 mV at 85 C, both at fast. With the new diode alone and the cascodes back on vnc_ref, the cascode had 115 to 128 mV at 85 C, short of 4 UT at tt and fast, so the own gate is kept. It also leaves the I_SUB pair independent of vnc_ref, which is set for the I_REF units. The planted fault tests/faults/isub_cascode_shared_gate.patch puts back the old diode and the shared gate, and the row then reads 0.09% to 0.13%.
+
+   The new branch draws 120 nA at tt and 27 C, so the sum of the block supply currents in the bias bench goes from 3.117 to 3.237 uA (two comparators). At mid-ramp and tt 27 C, I_SUB went from 109.30 to 109.26 nA and the ramp_dac source from 109.46 to 109.38 nA, against 200.01 nA on ramp_ref, so 960 I_SUB/I_REF moved from 525.38 to 525.01. At 85 C it fell by 2.6 to 3.7 LSB and at -40 C by 0.1 to 0.2 LSB. The line bench reads 0.040, 0.110 and 0.068 LSB at tt, slow and fast (0.030, 0.112 and 0.053 before). The mismatch bench gives the same sigma as before within 0.001 LSB, 0.13 and 4.43 LSB at tt and 0.34 and 4.89 LSB at slow. ramp_dac settles in 27 to 31 us at tt and 41 to 86 us at slow (35 to 85 us before), inside the controller's 96 us. Every block bench, isub_copy included, is clean with ngspice's model checks on at slow. The bench sets -40 C and 85 C itself in ``.control``. Its VBE there, 0.75619 and 0.50481 V at tt, equals that of the bias bench run at those temperatures through signoff's header. All figures are from the schematic.
