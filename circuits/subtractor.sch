@@ -200,3 +200,7 @@ C {devices/lab_pin.sym} 1100 2430 0 1 {name=l213 lab=VSS}
 C {devices/lab_pin.sym} 1060 2400 0 0 {name=l214 lab=vnc_sub}
 C {devices/lab_pin.sym} 1100 2400 0 1 {name=l215 lab=VSS}
 T {self-cascode foot, 55 to 86 mV. mid_sub sits about UT ln(10 I_PTAT/I_SUB) above it, 0.14 to 0.17 V} 1120 2330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2400 0 0 {name=Cvnc_ref W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 2370 0 1 {name=l300 lab=vnc_ref}
+C {devices/lab_pin.sym} 1440 2430 0 1 {name=l301 lab=VSS}
+T {1 pF, the load that the I_SUB cascode gates left on vnc_ref. Without it the VBE loop of iref_gen closed 40 to 150 us later after power-up} 1480 2340 0 0 0.15 0.15 {}
