@@ -251,4 +251,7 @@ I_SUB copy bowed by its cascode
 
    isub_copy on commit 6899637 reads a change of +0.005%, +0.010% and -0.0004% at tt, slow and fast. The least cascode VDS is 207 mV (fast, 85 C), and the least bottom VDS is 140 mV at -40 C and 165 mV at 85 C, both at fast. With the new diode alone and the cascodes back on vnc_ref, the cascode had 115 to 128 mV at 85 C, short of 4 UT at tt and fast, so the own gate is kept. It also leaves the I_SUB pair independent of vnc_ref, which is set for the I_REF units. The planted fault tests/faults/isub_cascode_shared_gate.patch puts back the old diode and the shared gate, and the row then reads 0.09% to 0.13%.
 
-   The new branch draws 120 nA at tt and 27 C, so the sum of the block supply currents in the bias bench goes from 3.117 to 3.237 uA (two comparators). At mid-ramp and tt 27 C, I_SUB went from 109.30 to 109.26 nA and the ramp_dac source from 109.46 to 109.38 nA, against 200.01 nA on ramp_ref, so 960 I_SUB/I_REF moved from 525.38 to 525.01. At 85 C it fell by 2.6 to 3.7 LSB and at -40 C by 0.1 to 0.2 LSB. The line bench reads 0.040, 0.110 and 0.068 LSB at tt, slow and fast (0.030, 0.112 and 0.053 before). The mismatch bench gives the same sigma as before within 0.001 LSB, 0.13 and 4.43 LSB at tt and 0.34 and 4.89 LSB at slow. ramp_dac settles in 27 to 31 us at tt and 41 to 86 us at slow (35 to 85 us before), inside the controller's 96 us. Every block bench, isub_copy included, is clean with ngspice's model checks on at slow. The bench sets -40 C and 85 C itself in ``.control``. Its VBE there, 0.75619 and 0.50481 V at tt, equals that of the bias bench run at those temperatures through signoff's header. All figures are from the schematic.
+   The new branch draws 120 nA at tt and 27 C, so the sum of the block supply currents in the bias bench goes from 3.117 to 3.237 uA (two comparators). At mid-ramp and tt 27 C, I_SUB went from 109.30 to 109.26 nA and the ramp_dac source from 109.46 to 109.38 nA, against 200.01 nA on ramp_ref, so 960 I_SUB/I_REF moved from 525.38 to 525.01. At 85 C it fell by 2.6 to 3.7 LSB and at -40 C by 0.2 LSB. The line bench reads 0.040, 0.110 and 0.068 LSB at tt, slow and fast (0.030, 0.112 and 0.053 before). The mismatch bench gives the same sigma as before within 0.001 LSB, 0.13 and 4.43 LSB at tt and 0.34 and 4.89 LSB at slow. ramp_dac settles in 27 to 32 us at tt and 41 to 85 us at slow (35 to 85 us before), inside the controller's 96 us. Every block bench, isub_copy included, is clean with ngspice's model checks on at slow. The bench sets -40 C and 85 C itself in ``.control``. Its VBE there, 0.75619 and 0.50481 V at tt, equals that of the bias bench run at those temperatures through signoff's header. All figures are from the schematic at commit 8377864, which adds the capacitor below.
+
+VBE loop slowed by a lighter vnc_ref
+   Taking the I_SUB cascodes off vnc_ref also took 100 um2 of gate each off that node, and the VBE loop of iref_gen then came up much later after power-up. In the bias deck the time for vr to reach 0.3 V went from 75 to 222 us at slow and -40 C, and from 57 to 99 us at fast and 85 C, and with ``half`` high from the start the slow run at -40 C still had vr near 0 V at 300 us. A capacitor of 0.5 or 1 pF from vnc_ref to VSS brought every corner back, while 2 pF to VDD did not, so the loop's start leans on vnc_ref being held down during the PTAT kick. The subtractor now carries a 1 pF MIM capacitor (Cvnc_ref, 22 x 22 um) from vnc_ref to VSS, and vr reaches 0.3 V in 53 to 75 us at tt, slow and fast at -40 and 85 C. The loop's start should not depend on this node's load, and iref_gen is where that is to be fixed.
