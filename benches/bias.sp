@@ -37,6 +37,7 @@ set branches = ( i_ptat_na xptat.xm1.msky130_fd_pr__nfet_01v8
 + i_sub_ptat_na xsub.xmtop_ptat.msky130_fd_pr__pfet_01v8
 + i_sub_ref_na xsub.xmtop_ref.msky130_fd_pr__nfet_01v8
 + i_refcopy_na xsub.xmtop_refcopy.msky130_fd_pr__nfet_01v8
++ i_sub_cascode_bias_na xsub.xmtop_subbias.msky130_fd_pr__pfet_01v8
 + i_ramp_ref_in_na xsub.xmcas_in_ref.msky130_fd_pr__pfet_01v8
 + i_ramp_ref_na xsub.xmcas_out_ref.msky130_fd_pr__pfet_01v8
 + i_cmp_tail_na xcmp.xmt.msky130_fd_pr__pfet_01v8

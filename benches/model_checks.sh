@@ -5,7 +5,7 @@
 set -euo pipefail
 out=${1:-build/model-checks}
 shift || true
-benches=${*:-bias ota_loop ptat_start line comparator cap_array}
+benches=${*:-bias ota_loop ptat_start line comparator cap_array isub_copy}
 status=0
 
 for bench in $benches; do

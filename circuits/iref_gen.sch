@@ -294,3 +294,8 @@ C {devices/capa.sym} 1600 2600 0 0 {name=Cwire_vnc m=1 value=50f footprint=1206 
 C {devices/lab_pin.sym} 1600 2570 0 1 {name=l323 lab=vnc_ref}
 C {devices/lab_pin.sym} 1600 2630 0 1 {name=l324 lab=VSS}
 T {wire estimate} 1640 2540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2600 0 0 {name=Cvnc_ref W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 2570 0 1 {name=l400 lab=vnc_ref}
+C {devices/lab_pin.sym} 1900 2630 0 1 {name=l401 lab=VSS}
+T {1 pF holds vnc_ref during the supply ramp. With only the
+cascode gates on it, the VBE loop closed 40 to 150 us later} 1940 2540 0 0 0.15 0.15 {}

@@ -251,3 +251,18 @@ OTA tail halved in half mode
 
 A comparison read as a redirection
    In an ngspice control block, ``let open = abs(offset_mv) > 5`` writes the value to a file named 5, so the vector holds the offset itself. The first ptat_start deck with the I_REF chains then read both chains as an open VBE loop at tt. A ``let`` uses ``gt`` and ``lt`` for comparisons, while ``if`` compares as expected.
+
+I_SUB copy bowed by its cascode
+   isub sits one VGS of the I_SUB diode above VSS, and with the diode at 4 x W=25 L=2 that was only 0.28 to 0.31 V at 85 C. The cascodes of the diode and its copy shared vnc_ref with the I_REF units, which left the diode's cascode 28, 32 and 25 mV of VDS at 85 C at tt, slow and fast (isub_copy, commit d7880ee), against 4 UT of 124 mV. In that corner of triode the diode's bottom device sees less drain voltage than the copy's, so the copy ratio rose from 1.0010 at -40 C to 1.0042 at 85 C at tt. The ratio changed by 0.327%, 0.273% and 0.392% from -40 to 85 C at tt, slow and fast, about 2.7 LSB at 85 C. A constant ratio is trimmed out, but this change is not.
+
+   The diode and its copy are now 4 x W=10 L=5, a W/L of 8 in the same 200 um2 of gate, which puts isub at 0.37 V or more at 85 C. Their cascodes (4 x W=10 L=2) get a gate of their own, vnc_sub, from four PTAT quarter units (I_PTAT, 82 nA at slow -40 C to 168 nA at fast 85 C) into a self-cascode pair: Mbias_sub, a tenth of the cascode's W/L, over a foot with the same gate. In weak inversion the foot sits at UT ln(1 + 6), and mid_sub sits about UT ln(10 I_PTAT/I_SUB) above it. The threshold drops out, so the bias follows the cascode's VGS over temperature and corner, and the bottom devices get a drain voltage that grows with UT. The simulated foot is 55 to 86 mV, above the 39 to 60 mV of that formula, because the foot runs in moderate inversion.
+
+   isub_copy on commit 6899637 reads a change of +0.005%, +0.010% and -0.0004% at tt, slow and fast. The least cascode VDS is 207 mV (fast, 85 C), and the least bottom VDS is 140 mV at -40 C and 165 mV at 85 C, both at fast. With the new diode alone and the cascodes back on vnc_ref, the cascode had 115 to 128 mV at 85 C, short of 4 UT at tt and fast, so the own gate is kept. It also leaves the I_SUB pair independent of vnc_ref, which is set for the I_REF units. The planted fault tests/faults/isub_cascode_shared_gate.patch puts back the old diode and the shared gate, and the row then reads 0.09% to 0.13%.
+
+   The new branch draws 120 nA at tt and 27 C, so the sum of the block supply currents in the bias bench goes from 3.117 to 3.237 uA (two comparators). At mid-ramp and tt 27 C, I_SUB went from 109.30 to 109.26 nA and the ramp_dac source from 109.46 to 109.38 nA, against 200.01 nA on ramp_ref, so 960 I_SUB/I_REF moved from 525.38 to 525.01. At 85 C it fell by 2.6 to 3.7 LSB and at -40 C by 0.2 LSB. The line bench reads 0.040, 0.110 and 0.068 LSB at tt, slow and fast (0.030, 0.112 and 0.053 before). The mismatch bench gives the same sigma as before within 0.001 LSB, 0.13 and 4.43 LSB at tt and 0.34 and 4.89 LSB at slow. ramp_dac settles in 27 to 32 us at tt and 41 to 85 us at slow (35 to 85 us before), inside the controller's 96 us. Every block bench, isub_copy included, is clean with ngspice's model checks on at slow. The bench sets -40 C and 85 C itself in ``.control``. Its VBE there, 0.75619 and 0.50481 V at tt, equals that of the bias bench run at those temperatures through signoff's header. All figures are from the schematic at commit 8377864, which adds the capacitor below.
+
+VBE loop slowed by a lighter vnc_ref
+   Taking the I_SUB cascodes off vnc_ref also took 100 um2 of gate each off that node, and the VBE loop of iref_gen then came up much later after power-up. In the bias deck the time for vr to reach 0.3 V went from 75 to 222 us at slow and -40 C, and from 57 to 99 us at fast and 85 C, and with ``half`` high from the start the slow run at -40 C still had vr near 0 V at 300 us. A capacitor of 0.5 or 1 pF from vnc_ref to VSS brought every corner back, while 2 pF to VDD did not, so the loop's start leans on vnc_ref being held down during the PTAT kick. With a 1 pF MIM capacitor (Cvnc_ref, 22 x 22 um) from vnc_ref to VSS, vr reaches 0.3 V in 53 to 75 us at tt, slow and fast at -40 and 85 C (commit 8377864, with the capacitor in the subtractor). The capacitor now sits in iref_gen, which makes vnc_ref, so that the loop's start no longer depends on the load that another block puts on that node.
+
+Hold edges shorter than a step at fast and -40 C
+   The arbiter alone, with requests of 50 ns edges 100 ns apart (a scratch deck at five corners, not kept), showed that the 200 fF latch does not hold its promise everywhere. Its hold node fell (10 to 90%) in 84 ns at ff, 1.98 V and -40 C, 135 ns at ss and -40 C, 178 ns at tt and 27 C and 182 ns at ff and 85 C, so at the fast corner and -40 C a whole hold edge fits in one 100 ns step. The whole-circuit runs there had no flip, but nothing held them apart from the step. CHR and CHD are now 18 x 18 um (about 660 fF). The hold edge then takes 251 ns at ff and -40 C, 346 ns at tt and -40 C, 411 ns at ss and -40 C, 521 ns at tt and 27 C, 558 ns at ff and 85 C and 770 ns at ss and 85 C, and a grant follows its request by 165 to 453 ns. The regeneration time constant, from the resolution time of request gaps of 10 ps and 0.1 fs, is 0.22 us at ff, 0.38 us at tt and 27 C and 1.81 us at ss and -40 C, so the controller's tie call after 5 cycles (10 us) still spans 5.5 time constants at the slowest corner. A larger capacitor would pass 2 us there, so the hold edge at fast and -40 C cannot grow much further this way.
