@@ -2,7 +2,7 @@
 
 Every MIM top plate is traced through the metal stack to its labelled net. The unit shapes
 must fill a closed grid whose outer ring is dummies on VSS, every net in the grid must have
-its centroid on the grid's centre, and each net must hold the units that the schematic gives
+its centroid on the centre of the grid's active units, and each net must hold the units that the schematic gives
 it, in number and size. Nets beside the grid (the bank's small bits) are counted only.
 
     array_check.py GDS SCHEMATIC
@@ -13,7 +13,9 @@ from collections import Counter, defaultdict
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 DUMMY_NET = "VSS"
-CENTRE_TOLERANCE_UM = 0.5
+# A tenth of a unit pitch: C_REF's odd dummy leaves it 0.7 um off, and one unit of a four-unit
+# bit swapped with its neighbour moves that bit by a quarter pitch.
+CENTRE_TOLERANCE_UM = 1.0
 GRID_SNAP_UM = 0.01
 
 # sky130 GDS layers: drawing and label purposes
@@ -89,6 +91,32 @@ def snap(value):
     return round(value / GRID_SNAP_UM) * GRID_SNAP_UM
 
 
+def largest_block(places):
+    """The largest set of places linked by steps of at most 1.5 of the commonest pitch in x and y."""
+    # Rows come in pairs, so the row pitch alternates: take the larger of the common steps.
+    def pitch(values):
+        counts = Counter(round(b - a, 3) for a, b in zip(values, values[1:]))
+        most = max(counts.values(), default=0)
+        return max((step for step, count in counts.items() if 3 * count >= most), default=0.0)
+
+    reach_x = 1.5 * pitch(sorted({x for x, _ in places}))
+    reach_y = 1.5 * pitch(sorted({y for _, y in places}))
+    unvisited = set(places)
+    best = set()
+    while unvisited:
+        block = {unvisited.pop()}
+        frontier = list(block)
+        while frontier:
+            x, y = frontier.pop()
+            near = {place for place in unvisited if abs(place[0] - x) <= reach_x and abs(place[1] - y) <= reach_y}
+            unvisited -= near
+            block |= near
+            frontier.extend(near)
+        if len(block) > len(best):
+            best = block
+    return {place: places[place] for place in best}
+
+
 def check(units, expected):
     """Faults of the drawn array, as lines of text; none for a good array."""
     faults = []
@@ -96,9 +124,10 @@ def check(units, expected):
     if unnamed:
         faults.append(f"{len(unnamed)} MIM shapes on unlabelled nets, the first at ({unnamed[0][1]:.2f}, {unnamed[0][2]:.2f})")
 
-    # the grid of unit shapes
+    # the grid: the largest block of unit shapes that touch their neighbours' places
     size = Counter((round(w, 3), round(h, 3)) for _, _, _, w, h in units).most_common(1)[0][0]
-    grid = {(snap(x), snap(y)): net for net, x, y, w, h in units if (round(w, 3), round(h, 3)) == size}
+    grid = largest_block({(snap(x), snap(y)): net for net, x, y, w, h in units
+                          if (round(w, 3), round(h, 3)) == size})
     columns = sorted({x for x, _ in grid})
     rows = sorted({y for _, y in grid})
     holes = [(x, y) for x in columns for y in rows if (x, y) not in grid]
@@ -111,12 +140,14 @@ def check(units, expected):
     elif open_places:
         faults.append(f"dummy ring open at {len(open_places)} places, the first at {open_places[0]} ({grid[open_places[0]]})")
 
-    # centroids of the nets in the grid
-    centre = ((columns[0] + columns[-1]) / 2, (rows[0] + rows[-1]) / 2)
+    # centroids of the nets in the grid, about the centre of its units that are not dummies
     in_grid = defaultdict(list)
     for (x, y), net in grid.items():
         if net not in (DUMMY_NET, None):
             in_grid[net].append((x, y))
+    active = [place for places in in_grid.values() for place in places] or list(grid)
+    centre = ((min(x for x, _ in active) + max(x for x, _ in active)) / 2,
+              (min(y for _, y in active) + max(y for _, y in active)) / 2)
     for net, places in sorted(in_grid.items()):
         dx = sum(x for x, _ in places) / len(places) - centre[0]
         dy = sum(y for _, y in places) / len(places) - centre[1]

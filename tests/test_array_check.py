@@ -129,3 +129,9 @@ def test_missing_gds_fails(tmp_path):
                              str(tmp_path / "none.gds"), str(ROOT / "build" / "netlists" / "cap_array_drawn.spice")],
                             capture_output=True)
     assert result.returncode != 0
+
+
+def test_extra_dummy_column_and_unit_size_bank_cap_kept_out_of_the_grid():
+    units = grid() + [("VSS", 6 * PITCH, row * PITCH, UNIT, UNIT) for row in range(6)]
+    units.append(("plateC", 20 * PITCH, 2 * PITCH, UNIT, UNIT))
+    assert array_check.check(units, schematic({"plateC": Counter({(UNIT, UNIT): 1})})) == []
