@@ -31,7 +31,7 @@ sim: all
 tools:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 
-check: tools all test-logic
+check: tools all test-logic check-array
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

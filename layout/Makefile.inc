@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: layout layout-extract layout-png
+.PHONY: layout layout-extract layout-png check-array
 
 layout: build/layout/cap_array.gds build/netlists/cap_array_drawn.spice build/extracted/cap_array_merged.spice
 
@@ -38,3 +38,7 @@ layout-png: doc/cap_array_layout.png
 doc/cap_array_layout.png: build/layout/cap_array.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd lyp=$(KLAYOUT_LYP)
 	@test $$(stat -c %s $@) -lt 300000
+
+# common centroid, dummy ring and unit counts, read from the GDS
+check-array: build/layout/cap_array.gds build/netlists/cap_array_drawn.spice
+	$(PYTHON) layout/array_check.py $^
