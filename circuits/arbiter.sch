@@ -84,10 +84,10 @@ C {devices/lab_pin.sym} 780 200 0 0 {name=l66 lab=win_ref}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l68 lab=VSS}
 T {MCR and MCD, minimum size: the winner's grant clamps the loser's stack node to VSS. Left floating near 1 V, that node has no conductance of its own when the late request turns the bottom device on, and in a conversion at tt and -40 C the simulated latch landed in its other state in that one time step. With the clamp it held. Logic is unchanged: the clamp acts only while the loser's top device is off.} 0 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -600 0 0 {name=CHR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -600 0 0 {name=CHR model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -630 0 0 {name=l69 lab=hold_ref}
 C {devices/lab_pin.sym} 400 -570 0 0 {name=l70 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -600 0 0 {name=CHD model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -600 0 0 {name=CHD model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -630 0 0 {name=l71 lab=hold_dac}
 C {devices/lab_pin.sym} 600 -570 0 0 {name=l72 lab=VSS}
-T {The latch is slow on purpose: its eight devices are W=0.42 L=8, and CHR and CHD put 200 fF on each hold node, so a hold node takes 150 to 300 ns to switch and a grant follows its request by about 95 ns at tt. With minimum devices the latch settled within one time step of the solver, and the Newton solve of the next step could land in its other stable state.} 0 -700 0 0 0.2 0.2 {}
+T {The latch is slow on purpose: its eight devices are W=0.42 L=8, and CHR and CHD put about 660 fF on each hold node, so a hold node takes at least 250 ns to switch at every corner (fast and -40 C is the quickest) and a grant follows its request by 160 to 450 ns. With minimum devices the latch settled within one time step of the solver, and the Newton solve of the next step could land in its other stable state. The regeneration time constant is at most 1.8 us (slow, -40 C), so the controller's tie call after 5 cycles is still 5 time constants.} 0 -700 0 0 0.2 0.2 {}
