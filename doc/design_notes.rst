@@ -266,3 +266,6 @@ VBE loop slowed by a lighter vnc_ref
 
 Hold edges shorter than a step at fast and -40 C
    The arbiter alone, with requests of 50 ns edges 100 ns apart (a scratch deck at five corners, not kept), showed that the 200 fF latch does not hold its promise everywhere. Its hold node fell (10 to 90%) in 84 ns at ff, 1.98 V and -40 C, 135 ns at ss and -40 C, 178 ns at tt and 27 C and 182 ns at ff and 85 C, so at the fast corner and -40 C a whole hold edge fits in one 100 ns step. The whole-circuit runs there had no flip, but nothing held them apart from the step. CHR and CHD are now 18 x 18 um (about 660 fF). The hold edge then takes 251 ns at ff and -40 C, 346 ns at tt and -40 C, 411 ns at ss and -40 C, 521 ns at tt and 27 C, 558 ns at ff and 85 C and 770 ns at ss and 85 C, and a grant follows its request by 165 to 453 ns. The regeneration time constant, from the resolution time of request gaps of 10 ps and 0.1 fs, is 0.22 us at ff, 0.38 us at tt and 27 C and 1.81 us at ss and -40 C, so the controller's tie call after 5 cycles (10 us) still spans 5.5 time constants at the slowest corner. A larger capacitor would pass 2 us there, so the hold edge at fast and -40 C cannot grow much further this way.
+
+Calibration lost in long time steps
+   With the I_SUB cascode bias and the half-mode tail in place (commit 4226cbc) but the 200 fF latch, half_ref at tt read -7 LSB in mismatch sample 9 (``signoff sim``, 100 ns maximum step), with a unity code of 975, and -4 LSB with a unity code of 971 at a 200 ns step. The run took 19.6k time points, about half of the 37k that half_ref took before, and in several calibration races both requests crossed 0.9 V within one time step, so the latch saw them at once and the decision carried no timing. The same sample with a 20 ns maximum step (96.7k points) read a unity code of 952 and an error of 0. With 660 fF on each hold node the 100 ns run of that sample also read 952 and 0, in 35.7k points: the latch's slower edges keep the solver's steps short while it decides, so the second request's edge is resolved on its own. The grant check cannot see this case, because only one grant rises.
