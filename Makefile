@@ -57,11 +57,9 @@ temperatures: all
 
 # major-step errors of the extracted array at tt, slow and fast
 steps: all
-	@mkdir -p build/steps
-	$(PYTHON) benches/steps/steps.py build/steps/steps.sp
 	for corner in tt slow fast; do \
-	  signoff sim benches/steps/steps.toml steps --corner $$corner --out build/steps/$$corner > build/steps/$$corner.log 2>&1 || exit 1; \
-	  echo $$corner; grep -h '^step\|^p_lsb' build/steps/$$corner/spec/steps/*/run.log; \
+	  signoff sim signoff/cap_array.toml steps --corner $$corner --out build/steps/$$corner > build/steps/$$corner.log 2>&1 || exit 1; \
+	  echo $$corner; grep -h '^code\|^step\|^p_lsb' build/steps/$$corner/spec/steps/*/run.log; \
 	done
 
 model-checks: all

@@ -5,7 +5,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 .PHONY: layout layout-extract layout-png
 
-layout: build/layout/cap_array.gds build/netlists/cap_array_drawn.spice build/extracted/cap_array_merged.spice
+layout: build/layout/cap_array.gds build/netlists/cap_array_drawn.spice build/extracted/cap_array_merged.spice build/steps/steps.sp
+
+# the step deck, a bench of signoff/cap_array.toml
+build/steps/steps.sp: benches/steps/steps.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) $< $@
 
 build/layout/cap_array.gds: layout/cap_array.tcl
 	@mkdir -p $(dir $@)

@@ -10,13 +10,14 @@ set pitch_x 7.2
 set strip 3.2
 set gap 1.0
 set pitch_y [expr {2*$unit + $strip + $gap}]
-set middle_y [expr {4*$pitch_y - $gap/2.0}]
 set cap_x 0.455
 set island_y 1.6
+set line 0.37
 
-# right of the array: plate trunks, ramp spines on m3, the switch bank, gate trunks
+# right of the array: plate trunks, ramp spines on m3, the switch bank, gate trunks, bank caps
 set columns 17
 set plate_x0 131.0
+set plate_pitch 1.0
 set trunk_pitch 0.7
 set spine_ref 139.0
 set spine_dac 142.5
@@ -66,12 +67,13 @@ proc lvia3 {x y} {
     lrect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
-# MIM cap with its top plate on m4; the bottom plate is the row's m3
-proc lcap {x size} {
-    lrect mimcap $x [expr {-$size}] [expr {$x+$size}] 0
-    lrect mimcc [expr {$x+0.2}] [expr {-$size+0.2}] [expr {$x+$size-0.2}] -0.2
-    lrect m4 [expr {$x+0.195}] [expr {-$size+0.195}] [expr {$x+$size-0.195}] -0.195
+# MIM cap with its top plate on m4; the bottom plate is the m3 below
+proc lmim {x1 y1 x2 y2} {
+    lrect mimcap $x1 $y1 $x2 $y2
+    lrect mimcc [expr {$x1+0.2}] [expr {$y1+0.2}] [expr {$x2-0.2}] [expr {$y2-0.2}]
+    lrect m4 [expr {$x1+0.195}] [expr {$y1+0.195}] [expr {$x2-0.195}] [expr {$y2-0.195}]
 }
+proc lcap {x size} { lmim $x [expr {-$size}] [expr {$x+$size}] 0 }
 
 # a dummy's top plate goes to the bottom plate in the gap on its right
 proc ldummy {x size} {
@@ -82,63 +84,29 @@ proc ldummy {x size} {
     lvia3 $via $mid
 }
 
-# Plate track under the row's caps, made on first use. The middle rows share theirs, centred
-# on the gap between the two rows, so that each bit there needs only one track.
-proc track {signal x} {
-    global frame row tracks middle_y
-    lassign $frame ox oy sx sy
-    set group [expr {$row in {7 8} ? "middle" : $row}]
-    set key "$group,$signal"
-    if {![dict exists $tracks $key]} {
-        set index [llength [dict keys [dict filter $tracks key "$group,*"]]]
-        if {$group eq "middle"} {
-            set gy [expr {$middle_y + 1.2*(($index + 1)/2)*($index % 2 ? -1 : 1)}]
-        } else {
-            set gy [lindex [at 0 [expr {-0.7 - 0.4*$index}]] 1]
-        }
-        dict set tracks $key [list $gy [lindex [at $x 0] 0]]
-    }
-    lassign [dict get $tracks $key] gy xmin
-    dict set tracks $key [list $gy [expr {min($xmin, [lindex [at $x 0] 0])}]]
-    return [expr {($gy - $oy)/$sy}]
-}
-proc stub {x signal top} {
-    set y [track $signal $x]
-    lrect m1 [expr {$x-0.07}] $y [expr {$x+0.07}] $top
-    lvia1 $x $y
-}
-
-# top plate up through the strip and down again to the plate track
-proc plate {x signal} {
-    global island_y
-    lrect m4 [expr {$x-0.22}] -0.5 [expr {$x+0.22}] [expr {$island_y+0.22}]
-    lvia3 $x $island_y
-    lvia2 $x $island_y
-    lvia1 $x $island_y
-    stub $x $signal $island_y
-}
-
 # --- placement ---
-# C_REF and bits 9 to 3 are point-symmetric about the array's centre. C_REF, bit 9 and bit 8 fill whole rows.
-# Bits 7 to 3 share the two middle rows, row 8 mirroring row 7, with the smallest bits nearest
-# the centre; bit 3 is two half-size units. Even on one shared track, the plate wiring of a
-# small bit weighs 2 to 3 LSB, so the units of bits 8 to 3 are trimmed until each bit, wiring
-# included, weighs as much per unit as bit 9. The sides come from the step errors of the
-# extracted array at tt. Bits 2 to 0 are lighter than any track into the array, so they stay in
-# the bank beside their switches.
-set middle {7 7 7 7 6 6 5 3 4 5 6 6 7 7 7 7}
-set side {9 6.29 8 6.285 7 6.255 6 6.225 5 6.14 4 5.975 3 3.92}
+# Every pair of rows that shares a strip holds one row of C_REF and one of the DAC: across a strip
+# the top plates face each other unshielded, so each DAC unit faces a C_REF unit or a dummy and
+# none faces another bit. Bit 9 takes rows 1, 3, 12 and 14, bit 8 rows 5 and 10, and bits 7, 6
+# and 5 share the middle rows, row 8 mirroring row 7, so every bit is point-symmetric about the
+# array's centre. Bits 4 to 0 are smaller than the four units of one track and sit beside the bank.
+set middle {d 7 7 7 7 6 6 5 5 6 6 7 7 7 7 d}
+set ref_rows {0 2 4 6 9 11 13 15}
 proc kind {r c} {
-    global ref_cells middle
+    global ref_cells ref_rows middle
     if {$c < 0 || $c > 15 || $r < 0 || $r > 15} { return dummy }
-    if {$r in {4 5 10 11}} { return d9 }
-    if {$r in {6 9}} { return d8 }
-    if {$r == 7} { return d[lindex $middle $c] }
-    if {$r == 8} { return d[lindex $middle [expr {15 - $c}]] }
-    return [expr {[dict exists $ref_cells $r,$c] ? "ref" : "dummy"}]
+    if {$r in {1 3 12 14}} { return d9 }
+    if {$r in {5 10}} { return d8 }
+    if {$r in {7 8}} {
+        set bit [lindex $middle [expr {$r == 7 ? $c : 15 - $c}]]
+        return [expr {$bit eq "d" ? "dummy" : "d$bit"}]
+    }
+    set row [lindex {0 1 2 3 12 13 14 15} [lsearch $ref_rows $r]]
+    return [expr {[dict exists $ref_cells $row,$c] ? "ref" : "dummy"}]
 }
 
-# C_REF fills its rows but for dummies placed in point-symmetric pairs, an odd one in a corner
+# C_REF fills its rows but for dummies placed in point-symmetric pairs, an odd one in a corner.
+# The table counts C_REF's rows 0 to 3 and 12 to 15, in the order of ref_rows.
 set ref_cells [dict create]
 foreach r {0 1 2 3 12 13 14 15} { for {set c 0} {$c < 16} {incr c} { dict set ref_cells $r,$c 1 } }
 set spare [expr {128 - $ref_units}]
@@ -153,12 +121,23 @@ proc row_y {r} {
     return [expr {$r % 2 ? $base + $unit + $strip : $base}]
 }
 
+# Plate tracks run in bands under the caps on either side of each gap between row pairs. A row
+# owns the half band next to its cap, with four track slots between VSS shields; the middle band
+# also has a track on its centre line, which both middle rows reach. Every stub runs from its
+# strip to the band centre, so all units have the same stub whatever track they take.
+proc band {r} { return [expr {($r + 1)/2}] }
+proc band_y {b} { global pitch_y gap; return [expr {$b*$pitch_y - $gap/2.0}] }
+proc side {r} { return [expr {$r % 2 ? -1 : 1}] }
+proc slot_y {r slot} { global line; return [expr {[band_y [band $r]] + [side $r]*2*$line*$slot}] }
+
 tech unlock *
 snap internal
 cellname rename (UNNAMED) cap_array
 set tracks [dict create]
 
 for {set r -1} {$r <= 16} {incr r} {
+    set slots [dict create]
+    set used [dict create]
     for {set c -1} {$c <= $columns} {incr c} {
         set x [expr {$c*$pitch_x}]
         if {$r >= 0 && $r <= 15 && $r % 2} {
@@ -166,19 +145,39 @@ for {set r -1} {$r <= 16} {incr r} {
         } else {
             frame $x [expr {[row_y $r] + $unit}] 1 1
         }
-        set row $r
-        switch -glob -- [kind $r $c] {
-            dummy { ldummy $cap_x $unit }
-            ref {
-                lcap $cap_x $unit
-                plate 1.075 plate_ref
-            }
-            d? {
-                set bit [string index [kind $r $c] 1]
-                lcap $cap_x [dict get $side $bit]
-                plate 1.075 plate$bit
-            }
+        set kind [kind $r $c]
+        if {$kind eq "dummy"} {
+            ldummy $cap_x $unit
+            continue
         }
+        lcap $cap_x $unit
+        set signal [expr {$kind eq "ref" ? "plate_ref" : "plate[string index $kind 1]"}]
+
+        # four units to a track, in column order
+        set index [expr {[dict exists $used $signal] ? [dict get $used $signal] : 0}]
+        dict set used $signal [expr {$index + 1}]
+        set key "$signal,[expr {$index/4}]"
+        if {$signal eq "plate5"} {
+            set slot 0
+        } elseif {[dict exists $slots $key]} {
+            set slot [dict get $slots $key]
+        } else {
+            set slot [expr {[dict size $slots] + 1}]
+            dict set slots $key $slot
+        }
+        dict set tracks [format %.3f [slot_y $r $slot]] $signal
+
+        # top plate up through the strip, then the stub down to the band centre
+        set xs 1.075
+        lrect m4 [expr {$xs-0.22}] -0.5 [expr {$xs+0.22}] [expr {$island_y+0.22}]
+        lvia3 $xs $island_y
+        lvia2 $xs $island_y
+        lvia1 $xs $island_y
+        lassign [at $xs 0] gx
+        set far [expr {[band_y [band $r]] - [side $r]*0.19}]
+        rect m1 [expr {$gx-0.07}] [lindex [at 0 $island_y] 1] [expr {$gx+0.07}] $far
+        frame 0 0 1 1
+        lvia1 $gx [slot_y $r $slot]
     }
 }
 
@@ -197,52 +196,67 @@ set north [expr {[row_y 16] + $unit + 0.2}]
 set sheet [expr {$right + 0.55}]
 rect m3 $sheet [expr {$inv_y - 0.5}] [expr {$spine_ref - 0.6}] $north
 rect m3 [expr {$strap_x - 0.3}] [expr {$inv_y - 0.5}] [expr {$strap_x + 0.3}] $north
-rect m3 $sheet [expr {$inv_y - 0.5}] $east [expr {$inv_y + 0.5}]
 for {set k 0} {$k <= 8} {incr k} {
     set low [expr {$k == 0 ? [row_y -1] - 0.2 : ($k-1)*$pitch_y + $unit + $strip - 0.2}]
     set high [expr {$k < 8 ? $k*$pitch_y + $unit + 0.2 : $north}]
     rect m3 $right $low $sheet $high
 }
 
-# trunks: plates next to the array, the smallest bits nearest, then VDD, dac9, dac9_n ... dac0, dac0_n
-set signals {VDD}
-for {set bit 9} {$bit >= 0} {incr bit -1} { lappend signals dac$bit dac${bit}_n }
-set plates {plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7 plate8 plate9 plate_ref}
-proc trunk_x {signal} {
-    global signals plates trunk_x0 plate_x0 trunk_pitch
-    set index [lsearch $plates $signal]
-    if {$index >= 0} { return [expr {$plate_x0 + $trunk_pitch*$index}] }
-    return [expr {$trunk_x0 + $trunk_pitch*[lsearch $signals $signal]}]
+# A VSS grid on m4 runs between all caps. Without it the top plates of neighbouring rows coupled
+# bits 9 and 8 by 12 fF, which counts at some code steps and not at others.
+set north_y [expr {[row_y 16] + $unit + 0.5}]
+set south_y [expr {[row_y -1] - 0.5}]
+for {set c -1} {$c <= $columns + 1} {incr c} {
+    rect m4 [expr {$c*$pitch_x - 0.15}] $south_y [expr {$c*$pitch_x + 0.15}] $north_y
 }
 frame 0 0 1 1
-set trunk_ys [dict create]
-set busy {}
-foreach key [dict keys $tracks] {
-    lassign [split $key ,] r signal
-    lassign [dict get $tracks $key] y xmin
-    set xt [trunk_x $signal]
-    rect m2 [expr {$xmin - 0.19}] [expr {$y-0.07}] $xt [expr {$y+0.07}]
-    lvia1 $xt $y
-    dict lappend trunk_ys $signal $y
-    lappend busy $y
+for {set k 0} {$k <= 8} {incr k} {
+    set y [expr {$k*$pitch_y - $gap/2.0}]
+    rect m4 [expr {-$pitch_x}] [expr {$y - 0.15}] [expr {($columns + 1)*$pitch_x}] [expr {$y + 0.15}]
+    for {set c -1} {$c <= $columns + 1} {incr c} { lvia3 [expr {$c*$pitch_x}] $y }
 }
 
-# VSS shields between the shared tracks, tied up to the sheet between columns. Unshielded, the
-# tracks coupled neighbouring bits by up to 11 fF, which no trim takes out: a coupling between
-# two plates counts at some code steps and not at others.
-set ys {}
-set west $right
-foreach key [dict keys $tracks "middle,*"] {
-    lassign [dict get $tracks $key] y xmin
-    lappend ys $y
-    set west [expr {min($west, $xmin)}]
+# plate trunks beside the array, the smallest bits nearest, with VSS lines between them
+set plates {plate5 plate6 plate7 plate8 plate9 plate_ref}
+proc trunk_x {signal} {
+    global signals plates trunk_x0 plate_x0 plate_pitch trunk_pitch
+    set index [lsearch $plates $signal]
+    if {$index >= 0} { return [expr {$plate_x0 + $plate_pitch*$index}] }
+    return [expr {$trunk_x0 + $trunk_pitch*[lsearch $signals $signal]}]
 }
-set ys [lsort -real $ys]
-foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
-    set y [expr {($low + $high)/2.0}]
-    rect m2 [expr {$west - 0.19}] [expr {$y - 0.07}] [expr {$right - 0.4}] [expr {$y + 0.07}]
-    for {set c 1} {$c <= $columns} {incr c} {
-        if {$c*$pitch_x > $west} { lvia2 [expr {$c*$pitch_x}] $y }
+
+# Every track runs the whole row and on to the last trunk, so every four units carry the same
+# length of track. The VSS lines between them end on a bar that drops to the sheet.
+frame 0 0 1 1
+set track_x0 0.5
+set track_x1 [expr {[trunk_x plate_ref] + 0.5}]
+set bar_x [expr {$track_x1 + 0.8}]
+set trunk_ys [dict create]
+dict for {y signal} $tracks {
+    rect m2 $track_x0 [expr {$y-0.07}] $track_x1 [expr {$y+0.07}]
+    lvia1 [trunk_x $signal] $y
+    dict lappend trunk_ys $signal $y
+}
+for {set k 0} {$k <= [llength $plates]} {incr k} {
+    set x [expr {$plate_x0 + $plate_pitch*($k - 0.5)}]
+    rect m1 [expr {$x - 0.07}] [expr {[band_y 0] - 0.5}] [expr {$x + 0.07}] [expr {[band_y 8] + 0.5}]
+    for {set b 0} {$b <= 8} {incr b} { lvia1 $x [expr {[band_y $b] + ($b == 4 ? -9 : 0)*$line}] }
+}
+for {set b 0} {$b <= 8} {incr b} {
+    set lines {}
+    for {set j -9} {$j <= 9} {incr j} {
+        set y [expr {[band_y $b] + $j*$line}]
+        if {($b == 0 && $j < 0) || ($b == 8 && $j > 0)} { continue }
+        if {[dict exists $tracks [format %.3f $y]]} { continue }
+        lappend lines $y
+        rect m2 $track_x0 [expr {$y-0.07}] [expr {$bar_x+0.07}] [expr {$y+0.07}]
+    }
+    set low [tcl::mathfunc::min {*}$lines]
+    set high [tcl::mathfunc::max {*}$lines]
+    rect m2 [expr {$bar_x-0.25}] [expr {$low-0.07}] [expr {$bar_x+0.25}] [expr {$high+0.07}]
+    foreach j {-5 0 5} {
+        set y [expr {[band_y $b] + $j*$line}]
+        if {$y in $lines} { lvia2 $bar_x $y }
     }
 }
 
@@ -250,7 +264,7 @@ foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
 # Each plate net gets fingers of bit switches (ramp to plate) and pull-downs (plate to VSS) on
 # one diffusion, V P R P V ..., so neighbouring switches share their ramp contact and the
 # diffusion's open ends are on VSS. Every finger stands for one unit of the schematic.
-proc device {y n ramp on off plate {length 0.15} {cap 0}} {
+proc device {y n ramp on off plate} {
     global bank_x spine_dac spine_ref strap_x ramps trunk_ys
     frame $bank_x $y 1 1
     set kinds {V}
@@ -261,9 +275,8 @@ proc device {y n ramp on off plate {length 0.15} {cap 0}} {
     foreach kind $kinds next [lrange $kinds 1 end] {
         lappend xs $x
         if {$next eq ""} { break }
-        set width [expr {"R" in [list $kind $next] ? $length : 0.15}]
-        lappend gates [list [expr {$x + 0.225}] $width [expr {"R" in [list $kind $next] ? "on" : "off"}]]
-        set x [expr {$x + 0.17 + 0.11 + $width}]
+        lappend gates [list [expr {$x + 0.225}] [expr {"R" in [list $kind $next] ? "on" : "off"}]]
+        set x [expr {$x + 0.43}]
     }
     set end [lindex $xs end]
     set last_ramp [lindex $xs [lindex [lsearch -all $kinds R] end]]
@@ -289,12 +302,12 @@ proc device {y n ramp on off plate {length 0.15} {cap 0}} {
     set first_on 0
     set first_off 0
     foreach gate $gates {
-        lassign $gate x width kind
+        lassign $gate x kind
         if {$kind eq "on"} {
-            lrect poly $x -0.13 [expr {$x+$width}] 1.0
+            lrect poly $x -0.13 [expr {$x+0.15}] 1.0
             if {!$first_on} { set first_on $x }
         } else {
-            lrect poly $x -0.58 [expr {$x+$width}] 0.55
+            lrect poly $x -0.58 [expr {$x+0.15}] 0.55
             if {!$first_off} { set first_off $x }
         }
     }
@@ -321,38 +334,29 @@ proc device {y n ramp on off plate {length 0.15} {cap 0}} {
     lvia1 $xs 0.21
     lvia2 $xs 0.21
     dict lappend ramps $ramp [expr {$y + 0.21}]
-    lrect m1 -1.36 1.3 $end 1.53
-    lvia1 -1.2 1.415
     lrect psd -0.2 -1.2 [expr {$end + 0.4}] -0.8
     set vss [expr {$strap_x - $bank_x}]
     lrect m1 -0.2 -1.115 [expr {$vss + 0.16}] -0.885
     lvia1 $vss -1.0
     lvia2 $vss -1.0
 
-    # a bit of the bank's own: plate up to m4 and across to the cap, bottom plate to the strap
-    if {$cap > 0} {
-        set island [expr {$end + 1.6}]
-        set left [expr {$end + 3.4}]
-        set low [expr {1.415 - $cap/2.0}]
-        lrect m1 $end 1.3 [expr {$island + 0.16}] 1.53
-        lvia1 $island 1.415
-        lvia2 $island 1.415
-        lvia3 $island 1.415
-        lrect m4 $island 1.195 [expr {$left + 0.6}] 1.635
-        lrect mimcap $left $low [expr {$left + $cap}] [expr {$low + $cap}]
-        lrect mimcc [expr {$left + 0.2}] [expr {$low + 0.2}] [expr {$left + $cap - 0.2}] [expr {$low + $cap - 0.2}]
-        lrect m4 [expr {$left + 0.195}] [expr {$low + 0.195}] [expr {$left + $cap - 0.195}] [expr {$low + $cap - 0.195}]
-        lrect m3 [expr {$left - 0.2}] [expr {$low - 0.2}] [expr {$strap_x - $bank_x}] [expr {$low + $cap + 0.2}]
+    # plate bar: to its trunk on the left, or on to a bank cap on the right
+    if {[dict exists $trunk_ys $plate]} {
+        lrect m1 -1.36 1.3 $end 1.53
+        lvia1 -1.2 1.415
+    } else {
+        lrect m1 0 1.3 4.66 1.53
+        lvia1 4.5 1.415
     }
 
     # to the trunks
     frame 0 0 1 1
     foreach signal [list $on $plate $off] dy {0.9 1.415 -0.48} dx [list $pad -1.2 $pad] {
-        if {$cap > 0 && $signal eq $plate} { continue }
         if {$signal eq "VSS"} {
             rect m1 [expr {$bank_x + $pad - 0.07}] [expr {$y - 0.9}] [expr {$bank_x + $pad + 0.07}] [expr {$y - 0.5}]
             continue
         }
+        if {$signal eq $plate && ![dict exists $trunk_ys $plate]} { continue }
         if {$signal ne $plate} { lvia1 [expr {$bank_x + $dx}] [expr {$y + $dy}] }
         set xt [trunk_x $signal]
         rect m2 $xt [expr {$y + $dy - 0.07}] [expr {$bank_x + $dx}] [expr {$y + $dy + 0.07}]
@@ -361,61 +365,93 @@ proc device {y n ramp on off plate {length 0.15} {cap 0}} {
     }
 }
 
-# Devices sit near their rows, clear of each other and of the plate tracks that reach the trunks.
-# A device spans 1.3 um below its diffusion and 1.6 um above, more with a cap of its own.
-set taken {}
-proc clear {y {below 1.3} {above 1.6}} {
-    global busy taken
-    foreach track $busy {
-        if {$track > $y - 1.2 && $track < $y + 2.0} { return 0 }
-    }
-    foreach other $taken {
-        lassign $other low high
-        if {$y - $below < $high && $y + $above > $low} { return 0 }
-    }
-    return 1
-}
-proc place {y {cap 0}} {
-    global taken
-    set below [expr {max(1.3, $cap/2.0 - 1.415 + 0.8)}]
-    set above [expr {max(1.6, $cap/2.0 + 1.415 + 0.8)}]
-    for {set step 0} {$step < 2000} {incr step} {
-        foreach try [list [expr {$y + 0.1*$step}] [expr {$y - 0.1*$step}]] {
-            if {[clear $try $below $above]} {
-                lappend taken [list [expr {$try - $below}] [expr {$try + $above}]]
-                return $try
-            }
-        }
-    }
-    error "no room for a device near $y"
+# Bank slots, numbered up from the bottom of the array: a device's plate line, 1.415 um above it,
+# must cross the trunks between two bands of tracks, where each pair of rows leaves room for four.
+# A bank cap's device needs no such room, so it may also take the slot between two windows.
+proc slot {pair index} {
+    global pitch_y
+    set plate [expr {$index eq "gap" ? 15.94 : 3.2 + 2.9*$index}]
+    return [expr {$pair*$pitch_y + $plate - 1.415}]
 }
 
-# name, gates, plate, units per device, switch length, and the rows each device sits by.
-# The DAC's devices pack round the middle row, since the ramp_dac spine spans them all.
+# gate trunks, after the plate trunks: VDD, dac9, dac9_n ... dac0, dac0_n
+set signals {VDD}
+for {set bit 9} {$bit >= 0} {incr bit -1} { lappend signals dac$bit dac${bit}_n }
+
+# name, gates, plate, fingers and the slot of each device. C_REF sits by its rows; the DAC packs
+# round the middle, since the ramp_dac spine spans it all.
 set ramps [dict create]
-set units [expr {$ref_units/8}]
 set groups [list \
-    ramp_ref VDD VSS plate_ref $units 0.15 {0 1 2 3 12 13 14 15} \
-    ramp_dac dac9 dac9_n plate9 16 0.15 {7.5 7.5 7.5 7.5} \
-    ramp_dac dac8 dac8_n plate8 16 0.15 {7.5 7.5} \
-    ramp_dac dac7 dac7_n plate7 16 0.15 {7.5} \
-    ramp_dac dac6 dac6_n plate6 8 0.15 {7.5} \
-    ramp_dac dac5 dac5_n plate5 4 0.15 {7.5} \
-    ramp_dac dac4 dac4_n plate4 2 0.15 {7.5} \
-    ramp_dac dac3 dac3_n plate3 1 0.15 {7.5} \
-    ramp_dac dac2 dac2_n plate2 1 0.3 {7.5} \
-    ramp_dac dac1 dac1_n plate1 1 0.6 {7.5} \
-    ramp_dac dac0 dac0_n plate0 1 1.2 {7.5}]
-set own {plate2 4.33 plate1 2.85 plate0 1.45}
+    ramp_ref VDD VSS plate_ref 15 {{0 1} {0 2} {1 1} {1 2} {6 1} {6 2} {7 1} {7 2}} \
+    ramp_dac dac9 dac9_n plate9 16 {{2 1} {2 2} {2 3} {3 0}} \
+    ramp_dac dac8 dac8_n plate8 16 {{3 1} {3 3}} \
+    ramp_dac dac7 dac7_n plate7 16 {{4 0}} \
+    ramp_dac dac6 dac6_n plate6 8 {{4 1}} \
+    ramp_dac dac5 dac5_n plate5 4 {{4 3}}]
 set index 0
-foreach {ramp on off plate n length rows} $groups {
-    foreach r $rows {
-        set anchor [expr {[row_y [expr {int($r)}]] + ($r - int($r))*$pitch_y + 2.0}]
+foreach {ramp on off plate n places} $groups {
+    foreach place $places {
         if {$ramp eq "ramp_ref"} { set n [expr {$ref_units/8 + ($index < $ref_units % 8)}]; incr index }
-        set cap [expr {[dict exists $own $plate] ? [dict get $own $plate] : 0}]
-        device [place $anchor $cap] $n $ramp $on $off $plate $length $cap
+        device [slot {*}$place] $n $ramp $on $off $plate
     }
 }
+
+# --- bank caps ---
+# Bits 4 to 0 sit right of the gate trunks, each with the same plate line from its device and the
+# same stub plate of m2 under their own VSS sheet, which carries about as much wiring as an array
+# unit. The MIM sizes come from the kit's area and perimeter terms at cap high and cap low (see
+# the design notes); bits 1 and 0 are at the minimum width and match at nominal.
+set island_x [expr {$east + 1.5}]
+set stub_w 4.0
+set stub_l 20.0
+set bank_caps {
+    plate3 dac3 1 {2 gap} 6.29 6.29
+    plate1 dac1 1 {3 2} 1.0 6.0
+    plate4 dac4 2 {3 gap} 9.3 9.3
+    plate0 dac0 1 {4 2} 1.0 2.6
+    plate2 dac2 1 {4 gap} 4.2 4.2
+}
+set cap_low 1e9
+set cap_high -1e9
+set cap_right 0
+foreach {plate gate n place height width} $bank_caps {
+    set yc [expr {[slot {*}$place] + 1.415}]
+    device [slot {*}$place] $n ramp_dac $gate ${gate}_n $plate
+    frame 0 0 1 1
+    rect m2 [expr {$bank_x + 4.5}] [expr {$yc - 0.07}] $island_x [expr {$yc + 0.07}]
+    rect m2 [expr {$island_x - 0.2}] [expr {$yc - $stub_w/2}] [expr {$island_x + $stub_l}] [expr {$yc + $stub_w/2}]
+    lvia2 $island_x $yc
+    lvia3 $island_x $yc
+    set x1 [expr {$island_x + 1.6}]
+    rect m4 [expr {$island_x - 0.22}] [expr {$yc - 0.22}] [expr {$x1 + 0.5}] [expr {$yc + 0.22}]
+    lmim $x1 [expr {$yc - $height/2}] [expr {$x1 + $width}] [expr {$yc + $height/2}]
+    box values [um [expr {$island_x - 1.05}]] [um [expr {$yc - 0.05}]] [um [expr {$island_x - 0.95}]] [um [expr {$yc + 0.05}]]
+    label $plate c m2
+    set cap_low [expr {min($cap_low, $yc - $height/2)}]
+    set cap_high [expr {max($cap_high, $yc + $height/2)}]
+    set cap_right [expr {max($cap_right, $x1 + $width)}]
+}
+
+# dummies round the bank caps, tied to their sheet
+set x0 [expr {$island_x + 1.6}]
+set dummy_x [expr {$x0 + ceil(($cap_right + 0.84 - $x0)/$pitch_x)*$pitch_x}]
+set dummy_low [expr {$cap_low - 0.84 - $unit}]
+set count [expr {int(ceil(($cap_high - $dummy_low + 0.84)/($unit + 0.84))) + 1}]
+set dummy_high [expr {$dummy_low + $count*($unit + 0.84) - 0.84}]
+for {set k 0} {$k < $count} {incr k} {
+    frame $dummy_x [expr {$dummy_low + $k*($unit + 0.84) + $unit}] 1 1
+    ldummy 0 $unit
+}
+for {set x $x0} {$x < $dummy_x - 1} {set x [expr {$x + $pitch_x}]} {
+    foreach y [list [expr {$dummy_low + $unit}] $dummy_high] {
+        frame $x $y 1 1
+        ldummy 0 $unit
+    }
+}
+set sheet_east [expr {$dummy_x + $unit + 1.2}]
+rect m3 [expr {$island_x + 1.4}] [expr {$dummy_low - 0.2}] $sheet_east [expr {$dummy_high + 0.2}]
+rect m3 [expr {$sheet_east - 0.6}] [expr {$inv_y - 0.5}] $sheet_east [expr {$dummy_low}]
+rect m3 $sheet [expr {$inv_y - 0.5}] $sheet_east [expr {$inv_y + 0.5}]
 
 # trunks, spines and the reset switches below the bank's DAC devices
 foreach signal [concat $plates $signals] {
@@ -433,11 +469,7 @@ foreach signal [concat $plates $signals] {
         label $signal c m1
     }
 }
-set reset_y [expr {[tcl::mathfunc::min {*}[dict get $ramps ramp_dac]] - 8.0}]
-for {set step 0} {$step < 2000 && ![clear $reset_y 0.5 6.5]} {incr step} {
-    set reset_y [expr {$reset_y - 0.1}]
-}
-lappend taken [list [expr {$reset_y - 0.5}] [expr {$reset_y + 6.5}]]
+set reset_y [expr {[slot 2 1] - 1.3 - 7.0}]
 foreach ramp {ramp_dac ramp_ref} spine [list $spine_dac $spine_ref] {
     set ys [concat [dict get $ramps $ramp] [expr {$reset_y + 1.0}] [expr {$reset_y + 4.5}]]
     rect m3 [expr {$spine-0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$spine+0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]

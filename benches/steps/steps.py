@@ -48,7 +48,13 @@ for bit in range(1, 10):
     lines.append(f"let step{2**bit} = (q{2**bit} - q{2**bit - 1})/lsb - 1")
 lines.append("let p_lsb = q0/lsb")
 lines.append("let c_lsb_ff = lsb/0.6*1e15")
-lines.append("print p_lsb c_lsb_ff " + " ".join(f"step{2**bit}" for bit in range(1, 10)))
+lines.append("print p_lsb c_lsb_ff")
+
+# every step under one name, so that each is judged; the code goes alongside
+for bit in range(1, 10):
+    lines.append(f"let step_lsb = step{2**bit}")
+    lines.append(f"echo code {2**bit}")
+    lines.append("print step_lsb")
 lines += [".endc", ".end"]
 
 with open(sys.argv[1], "w") as handle:
