@@ -243,3 +243,8 @@ A slow arbiter latch
 
 Small bits about the centre
    We tried to move bit 2 into the array as two point-symmetric halves beside bit 3's half-size units (row 7, column 7 and row 8, column 8). Each half is a MIM rectangle 1.53 um wide on its own shielded middle track, and bit 3 moves to the far side of its cell. Bits 1 and 0 were not drawn, because the centre track of bit 2 alone carried 21.6 fF to VSS and 2.2 fF to other plates, about as much as bit 1 (22.5 fF at tt) and twice bit 0 (11.3 fF). Three trims were measured on the extracted layout, as uncommitted changes to commit 4f6eb4f, with ``signoff run signoff/cap_array.toml``, ``make steps`` and ``signoff sim signoff/simtherm.toml cap_array``. Every one was DRC clean and matched LVS (295 devices). reference_ratio read 960.7 to 961.5 LSB, and p stayed at 7.45, 6.76 and 8.45 LSB at tt, slow and fast. The steps did not hold, because more than half of bit 2's weight is now wiring, which does not follow the MIM corners. With 1.53 by 2.55 um halves and bit 3 at 3.88 um, code 512 read +1.57 LSB at slow. Retrimmed to 2.74 and 3.91 um, code 512 read +1.35 LSB at slow, and code 4 read -0.13 and +0.22 LSB at slow and fast, against +0.01 and -0.07 with bit 2 in the bank. Bit 8 at 6.29 um then moved the slow error to code 256 (+1.24 LSB). Bit 2 stays in the bank, and so do bits 1 and 0.
+
+One unit size in the array
+   The trimmed units of bits 8 to 3 (see the note on the plate wiring of the small bits) held the major steps at tt only, so the array was redrawn with every unit at 6.29 um and the same local wiring (commit 882d029). Every unit's stub runs from its strip to the centre of its band, and every four units of a row share one plate track that runs the whole row to the last trunk, between VSS shields, so each bit carries the same length of track per unit. Bit 5 has two units in each middle row and takes the track on the middle band's centre line, which both rows reach. The first extraction showed three couplings between DAC plates, which count at some code steps and not at others. The top plates of neighbouring rows across a gap coupled bits 9 and 8 by 11.6 fF, and a VSS grid on m4 between all caps took that to 0.36 fF. Across a strip the top plates face each other unshielded, so every strip now pairs a row of C_REF with a row of the DAC: bit 9 is in rows 1, 3, 12 and 14, bit 8 in rows 5 and 10, the middle bits in rows 7 and 8. The plate trunks moved to a 1 um pitch with VSS lines between them. Per unit, bits 9, 8 and 7 then read 15.48, 15.41 and 15.40 fF of wiring, bits 6 and 5 15.73 and 16.43 fF (their bank lines and trunks), and bits 7, 6 and 5 still couple by 1.22, 0.59 and 0.57 fF, where the middle stubs cross the other middle tracks.
+
+   The bank bits were drawn with one stub plate each (m2, 4 by 20 um, under their own VSS sheet) and first-guess MIM sizes. The two equations of each bank bit, MIM(high) + S = f (MIM_u(high) + w_u) and the same at low, with MIM = ca (w + dw)(l + dw), have a solution only for S in a window: S at least w_u for one unit (bit 3), at least 2 w_u - 11.4 fF for bit 4, and for bit 0 (f = 1/8) between 3.49 + w_u/8 and 3.89 + w_u/8 fF with one rectangle at the 1 um minimum width (about 5 + w_u/8 with two 1 um squares). With w_u near 16 fF, bit 3 needs S of 16 fF or more and bit 0 at most about 7 fF, so no single stub serves every bank bit. The step bench on this first cut (``signoff sim signoff/cap_array.toml steps --corner tt``, commit 882d029) reads -0.32, -1.03, -1.68, -1.94, -2.65, -3.09, -3.39, -3.07 and -2.70 LSB at codes 2 to 512, since the bank bits carry 17 to 25 fF of stub each. The bank bits still need their sizes solved, either with a stub sized for each bit inside its window, or with every bank bit built from cells of 1/8 unit with one shared stub size.
