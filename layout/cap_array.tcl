@@ -134,6 +134,7 @@ tech unlock *
 snap internal
 cellname rename (UNNAMED) cap_array
 set tracks [dict create]
+set track_end [dict create]
 
 for {set r -1} {$r <= 16} {incr r} {
     set slots [dict create]
@@ -178,6 +179,8 @@ for {set r -1} {$r <= 16} {incr r} {
         rect m1 [expr {$gx-0.07}] [lindex [at 0 $island_y] 1] [expr {$gx+0.07}] $far
         frame 0 0 1 1
         lvia1 $gx [slot_y $r $slot]
+        set y [format %.3f [slot_y $r $slot]]
+        dict set track_end $y [expr {[dict exists $track_end $y] ? min([dict get $track_end $y], $gx) : $gx}]
     }
 }
 
@@ -226,14 +229,19 @@ proc trunk_x {signal} {
 }
 
 # Every track runs the whole row and on to the last trunk, so every four units carry the same
-# length of track. The VSS lines between them end on a bar that drops to the sheet.
+# length of track. The VSS lines between them end on a bar that drops to the sheet. The tracks
+# of bits 8 to 5 start earlier or later than bit 9's by the length (um) that evens out their
+# wiring per unit, set from extraction: their trunks and bank lines are shared by fewer units.
 frame 0 0 1 1
 set track_x0 0.5
 set track_x1 [expr {[trunk_x plate_ref] + 0.5}]
 set bar_x [expr {$track_x1 + 0.8}]
 set trunk_ys [dict create]
+set track_extra {plate_ref 0 plate9 0 plate8 4.24 plate7 5.76 plate6 -0.3 plate5 -11.65}
 dict for {y signal} $tracks {
-    rect m2 $track_x0 [expr {$y-0.07}] $track_x1 [expr {$y+0.07}]
+    set start [expr {$track_x0 - [dict get $track_extra $signal]}]
+    if {$start > [dict get $track_end $y] - 0.2} { error "track of $signal at $y is trimmed past its first unit" }
+    rect m2 $start [expr {$y-0.07}] $track_x1 [expr {$y+0.07}]
     lvia1 [trunk_x $signal] $y
     dict lappend trunk_ys $signal $y
 }
@@ -397,39 +405,44 @@ foreach {ramp on off plate n places} $groups {
 }
 
 # --- bank caps ---
-# Bits 4 to 0 sit right of the gate trunks, each with the same plate line from its device and the
-# same stub plate of m2 under their own VSS sheet, which carries about as much wiring as an array
-# unit. The MIM sizes come from the kit's area and perimeter terms at cap high and cap low (see
-# the design notes); bits 1 and 0 are at the minimum width and match at nominal.
+# Bits 4 and 3 are two and one array units, each with a stub plate of m2 under the VSS sheet
+# that is trimmed until its wiring matches theirs, so they follow the array at every corner.
+# Bits 2 to 0 have no stub plate and a MIM side trimmed at tt: their wiring is a few fF, and
+# the corners move them by less than 0.1 LSB (see the design notes).
 set island_x [expr {$east + 1.5}]
 set stub_w 4.0
-set stub_l 20.0
 set bank_caps {
-    plate3 dac3 1 {2 gap} 6.29 6.29
-    plate1 dac1 1 {3 2} 1.0 6.0
-    plate4 dac4 2 {3 gap} 9.3 9.3
-    plate0 dac0 1 {4 2} 1.0 2.6
-    plate2 dac2 1 {4 gap} 4.2 4.2
+    plate3 dac3 1 {2 gap} 1 6.29  12.1
+    plate1 dac1 1 {3 2}   1 2.87  0
+    plate4 dac4 2 {3 gap} 2 6.29  17.5
+    plate0 dac0 1 {4 2}   1 1.51  0
+    plate2 dac2 1 {4 gap} 1 4.46  0
 }
 set cap_low 1e9
 set cap_high -1e9
 set cap_right 0
-foreach {plate gate n place height width} $bank_caps {
+foreach {plate gate n place count side stub} $bank_caps {
     set yc [expr {[slot {*}$place] + 1.415}]
     device [slot {*}$place] $n ramp_dac $gate ${gate}_n $plate
     frame 0 0 1 1
     rect m2 [expr {$bank_x + 4.5}] [expr {$yc - 0.07}] $island_x [expr {$yc + 0.07}]
-    rect m2 [expr {$island_x - 0.2}] [expr {$yc - $stub_w/2}] [expr {$island_x + $stub_l}] [expr {$yc + $stub_w/2}]
+    if {$stub > 0} {
+        rect m2 [expr {$island_x - 0.2}] [expr {$yc - $count*$stub_w/2}] [expr {$island_x + $stub}] [expr {$yc + $count*$stub_w/2}]
+    }
     lvia2 $island_x $yc
     lvia3 $island_x $yc
     set x1 [expr {$island_x + 1.6}]
-    rect m4 [expr {$island_x - 0.22}] [expr {$yc - 0.22}] [expr {$x1 + 0.5}] [expr {$yc + 0.22}]
-    lmim $x1 [expr {$yc - $height/2}] [expr {$x1 + $width}] [expr {$yc + $height/2}]
+    set x2 [expr {$x1 + $count*$side + ($count - 1)*0.84}]
+    rect m4 [expr {$island_x - 0.22}] [expr {$yc - 0.22}] [expr {$x2 - 0.5}] [expr {$yc + 0.22}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$x1 + $k*($side + 0.84)}]
+        lmim $x [expr {$yc - $side/2}] [expr {$x + $side}] [expr {$yc + $side/2}]
+    }
     box values [um [expr {$island_x - 1.05}]] [um [expr {$yc - 0.05}]] [um [expr {$island_x - 0.95}]] [um [expr {$yc + 0.05}]]
     label $plate c m2
-    set cap_low [expr {min($cap_low, $yc - $height/2)}]
-    set cap_high [expr {max($cap_high, $yc + $height/2)}]
-    set cap_right [expr {max($cap_right, $x1 + $width)}]
+    set cap_low [expr {min($cap_low, $yc - $side/2)}]
+    set cap_high [expr {max($cap_high, $yc + $side/2)}]
+    set cap_right [expr {max($cap_right, $x2)}]
 }
 
 # dummies round the bank caps, tied to their sheet
