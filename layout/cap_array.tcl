@@ -237,7 +237,7 @@ set track_x0 0.5
 set track_x1 [expr {[trunk_x plate_ref] + 0.5}]
 set bar_x [expr {$track_x1 + 0.8}]
 set trunk_ys [dict create]
-set track_extra {plate_ref 0 plate9 0 plate8 4.24 plate7 5.76 plate6 -0.3 plate5 -11.65}
+set track_extra {plate_ref 0 plate9 0.77 plate8 3.85 plate7 7.3 plate6 -0.3 plate5 -12.2}
 dict for {y signal} $tracks {
     set start [expr {$track_x0 - [dict get $track_extra $signal]}]
     if {$start > [dict get $track_end $y] - 0.2} { error "track of $signal at $y is trimmed past its first unit" }
@@ -412,11 +412,11 @@ foreach {ramp on off plate n places} $groups {
 set island_x [expr {$east + 1.5}]
 set stub_w 4.0
 set bank_caps {
-    plate3 dac3 1 {2 gap} 1 6.29  12.1
-    plate1 dac1 1 {3 2}   1 2.87  0
+    plate3 dac3 1 {2 gap} 1 6.29  11.0
+    plate1 dac1 1 {3 2}   1 2.835 0
     plate4 dac4 2 {3 gap} 2 6.29  17.5
-    plate0 dac0 1 {4 2}   1 1.51  0
-    plate2 dac2 1 {4 gap} 1 4.46  0
+    plate0 dac0 1 {4 2}   1 1.545 0
+    plate2 dac2 1 {4 gap} 1 4.445 0
 }
 set cap_low 1e9
 set cap_high -1e9
