@@ -247,4 +247,67 @@ Small bits about the centre
 One unit size in the array
    The trimmed units of bits 8 to 3 (see the note on the plate wiring of the small bits) held the major steps at tt only, so the array was redrawn with every unit at 6.29 um and the same local wiring (commit 882d029). Every unit's stub runs from its strip to the centre of its band, and every four units of a row share one plate track that runs the whole row to the last trunk, between VSS shields, so each bit carries the same length of track per unit. Bit 5 has two units in each middle row and takes the track on the middle band's centre line, which both rows reach. The first extraction showed three couplings between DAC plates, which count at some code steps and not at others. The top plates of neighbouring rows across a gap coupled bits 9 and 8 by 11.6 fF, and a VSS grid on m4 between all caps took that to 0.36 fF. Across a strip the top plates face each other unshielded, so every strip now pairs a row of C_REF with a row of the DAC: bit 9 is in rows 1, 3, 12 and 14, bit 8 in rows 5 and 10, the middle bits in rows 7 and 8. The plate trunks moved to a 1 um pitch with VSS lines between them. Per unit, bits 9, 8 and 7 then read 15.48, 15.41 and 15.40 fF of wiring, bits 6 and 5 15.73 and 16.43 fF (their bank lines and trunks), and bits 7, 6 and 5 still couple by 1.22, 0.59 and 0.57 fF, where the middle stubs cross the other middle tracks.
 
-   The bank bits were drawn with one stub plate each (m2, 4 by 20 um, under their own VSS sheet) and first-guess MIM sizes. The two equations of each bank bit, MIM(high) + S = f (MIM_u(high) + w_u) and the same at low, with MIM = ca (w + dw)(l + dw), have a solution only for S in a window: S at least w_u for one unit (bit 3), at least 2 w_u - 11.4 fF for bit 4, and for bit 0 (f = 1/8) between 3.49 + w_u/8 and 3.89 + w_u/8 fF with one rectangle at the 1 um minimum width (about 5 + w_u/8 with two 1 um squares). With w_u near 16 fF, bit 3 needs S of 16 fF or more and bit 0 at most about 7 fF, so no single stub serves every bank bit. The step bench on this first cut (``signoff sim signoff/cap_array.toml steps --corner tt``, commit 882d029) reads -0.32, -1.03, -1.68, -1.94, -2.65, -3.09, -3.39, -3.07 and -2.70 LSB at codes 2 to 512, since the bank bits carry 17 to 25 fF of stub each. The bank bits still need their sizes solved, either with a stub sized for each bit inside its window, or with every bank bit built from cells of 1/8 unit with one shared stub size.
+   The bank bits of that cut each had one stub plate (m2, 4 by 20 um, under their own VSS sheet) and first-guess MIM sizes. The step bench (``signoff sim signoff/cap_array.toml steps``, commit 882d029, extracted layout) read -0.32, -1.03, -1.68, -1.94, -2.65, -3.09, -3.39, -3.07 and -2.70 LSB at codes 2 to 512 at tt and down to -3.82 LSB at fast. Bits 4 to 0 carried 16 to 24 fF of wiring each, so together they were about 2.8 LSB heavy, and bit 5 carried 0.9 fF more wiring per unit than bit 9.
+
+Bank bits and track lengths trimmed by extraction
+   The cap corners move a unit's MIM by about +14% (cap high, slow) and -14% (cap low, fast), and they leave the wiring alone. A bit of k units (k = 2, 1, 1/2, 1/4 and 1/8 for bits 4 to 0) that is matched to k units at tt but carries wiring S instead of k w_u is then off at a cap corner by about 0.14 (k w_u - S) / 12.4 LSB. Here w_u is the array's wiring per unit, 15.4 fF in the extraction plus about 0.6 fF of switch junctions, and 12.4 fF is one LSB at tt.
+
+   Bits 4 and 3 are now two and one array units (6.29 um), and each has a stub plate of m2 under the VSS sheet, 4 um wide per unit, whose length (17.5 and 11.0 um) brings its wiring to 31.1 and 15.7 fF. Their MIM follows the unit's at every corner, so only a wiring error counts, and 8 fF of it would cost 0.1 LSB. Bits 2 to 0 have no stub plate. Their switch, plate line and via stack carry 6.9, 6.2 and 5.6 fF, and their MIM squares (4.445, 2.835 and 1.545 um) are trimmed at tt. The exact solve of both cap corners is not needed for them: with 6 to 7.5 fF of wiring (junctions included) against k w_u of 8, 4 and 2 fF, the formula gives 0.01 to 0.05 LSB each, and a small square has a larger share of perimeter, which moves its MIM further with the cap corner and takes part of that back. The bank keeps its fixed table of positions, with minimum switches and a dummy ring.
+
+   Per unit, bits 6 and 5 carried 0.2 and 0.9 fF more wiring than bit 9, because their trunks and bank lines serve fewer units, and bits 8 and 7 carried 0.07 and 0.2 fF less. Bit 9 is the reference, and each bit's tracks now start at their own x, set from the extraction: bits 9, 8 and 7 start 0.77, 3.85 and 7.3 um before the common start, under the dummy column, and bits 6 and 5 0.3 and 12.2 um after it. A track shortened between the shields loses 0.228 fF/um, and one lengthened past the shields gains about 0.10 fF/um. Bits 9 to 5 now carry 15.18, 15.18, 15.19, 15.15 and 15.09 fF per unit to VSS and the gate lines, and 0.22 fF per unit to C_REF.
+
+   The trim took two passes. A model of the major steps from the extracted netlist (each MIM from the kit's area and perimeter terms at each corner, the wiring, and about 0.3 fF per switch junction, fitted to the first cut's bench) set the first sizes, at commit f2ab069. The bench then read about 0.07 LSB below the model from code 16 up, mostly because bits 3 to 1 were 0.5 to 0.8 fF heavy, so the second pass took each bit's weight from the bench itself (the nine steps and the full scale solved for the ten bit errors), at commit 30f78a0. Two attempts failed on the way. Bits 9 and 8 could not be shortened from the left, because rows 10, 12 and 14 have a unit in column 0 whose via sits 0.6 um from the track's start (the script now stops on a track trimmed past its first unit), so bit 9 became the reference and the lighter bits were lengthened. The first lengthening fell short by half, since a track beyond the shields gains less than half as much per um as one between them.
+
+   The middle bits still couple by 1.22 (bits 7 and 6), 0.59 (6 and 5) and 0.54 fF (7 and 5), where their stubs cross the other middle tracks. At a major step these couplings cancel exactly: codes 2^b and 2^b - 1 both charge the coupling between bit b and each lower bit, and neither charges the couplings among the lower bits. At other codes they move a step by up to about 0.1 LSB (code 223 to 224, 1.13 fF).
+
+   Major-step errors of the extracted layout (``signoff run signoff/cap_array.toml``, commit 30f78a0), in LSB:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - code
+        - tt
+        - slow
+        - fast
+      * - 2
+        - +0.037
+        - +0.061
+        - +0.019
+      * - 4
+        - +0.019
+        - +0.053
+        - -0.024
+      * - 8
+        - -0.028
+        - -0.091
+        - +0.025
+      * - 16
+        - -0.031
+        - -0.093
+        - +0.019
+      * - 32
+        - -0.013
+        - -0.076
+        - +0.037
+      * - 64
+        - -0.011
+        - -0.074
+        - +0.038
+      * - 128
+        - -0.016
+        - -0.078
+        - +0.031
+      * - 256
+        - -0.023
+        - -0.084
+        - +0.022
+      * - 512
+        - -0.029
+        - -0.089
+        - +0.016
+
+   The first pass (f2ab069) read -0.19, -0.24 and -0.16 LSB at worst (code 512 at tt, slow and fast).
+
+   C_REF keeps 119 units, and reference_ratio reads 964.4, 963.1 and 965.9 LSB at tt, slow and fast. With 118 units it would read about 956, no nearer to 960. The fixed charge p of the whole ramp_dac node, comparator included (``signoff sim signoff/simtherm.toml cap_array``, commit 30f78a0), reads 6.47, 5.93 and 7.24 LSB at tt, slow and fast, a spread of 1.31 LSB.
+
+   The bank bits are not about the array's centre. They sit 123 to 129 um to its right and within 17 um of it in y, while bits 9 to 5 and C_REF are point-symmetric and see no linear gradient. A linear gradient of 1%/100 um along x makes the bank's 31 LSB heavier or lighter by 0.39 LSB, which moves the steps at codes 32 to 512 by 0.39 LSB and those at codes 2 to 16 by under 0.02 LSB. Along y the same gradient moves no step by more than 0.02 LSB.

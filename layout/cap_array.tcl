@@ -408,7 +408,7 @@ foreach {ramp on off plate n places} $groups {
 # Bits 4 and 3 are two and one array units, each with a stub plate of m2 under the VSS sheet
 # that is trimmed until its wiring matches theirs, so they follow the array at every corner.
 # Bits 2 to 0 have no stub plate and a MIM side trimmed at tt: their wiring is a few fF, and
-# the corners move them by less than 0.1 LSB (see the design notes).
+# the corners move them by less than 0.1 LSB (design notes, bank bits trimmed by extraction).
 set island_x [expr {$east + 1.5}]
 set stub_w 4.0
 set bank_caps {
