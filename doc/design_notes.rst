@@ -254,7 +254,7 @@ Bank bits and track lengths trimmed by extraction
 
    Bits 4 and 3 are now two and one array units (6.29 um), and each has a stub plate of m2 under the VSS sheet, 4 um wide per unit, whose length (17.5 and 11.0 um) brings its wiring to 31.1 and 15.7 fF. Their MIM follows the unit's at every corner, so only a wiring error counts, and 8 fF of it would cost 0.1 LSB. Bits 2 to 0 have no stub plate. Their switch, plate line and via stack carry 6.9, 6.2 and 5.6 fF, and their MIM squares (4.445, 2.835 and 1.545 um) are trimmed at tt. The exact solve of both cap corners is not needed for them: with 6 to 7.5 fF of wiring (junctions included) against k w_u of 8, 4 and 2 fF, the formula gives 0.01 to 0.05 LSB each, and a small square has a larger share of perimeter, which moves its MIM further with the cap corner and takes part of that back. The bank keeps its fixed table of positions, with minimum switches and a dummy ring.
 
-   Per unit, bits 6 and 5 carried 0.2 and 0.9 fF more wiring than bit 9, because their trunks and bank lines serve fewer units, and bits 8 and 7 carried 0.07 and 0.2 fF less. Bit 9 is the reference, and each bit's tracks now start at their own x, set from the extraction: bits 9, 8 and 7 start 0.77, 3.85 and 7.3 um before the common start, under the dummy column, and bits 6 and 5 0.3 and 12.2 um after it. A track shortened between the shields loses 0.228 fF/um, and one lengthened past the shields gains about 0.10 fF/um. Bits 9 to 5 now carry 15.18, 15.18, 15.19, 15.15 and 15.09 fF per unit to VSS and the gate lines, and 0.22 fF per unit to C_REF.
+   Per unit, bits 6 and 5 carried 0.2 and 0.9 fF more wiring than bit 9, because their trunks and bank lines serve fewer units, and bits 8 and 7 carried 0.07 and 0.2 fF less. Bit 9 set the reference, and each bit's tracks now start at their own x, set from the extraction: bits 9, 8 and 7 start 0.77, 3.85 and 7.3 um before the common start, under the dummy column, and bits 6 and 5 0.3 and 12.2 um after it. A track shortened between the shields loses 0.228 fF/um, and one lengthened past the shields gains about 0.10 fF/um. Bits 9 to 5 now carry 15.18, 15.18, 15.19, 15.15 and 15.09 fF per unit to VSS and the gate lines, and 0.22 fF per unit to C_REF.
 
    The trim took two passes. A model of the major steps from the extracted netlist (each MIM from the kit's area and perimeter terms at each corner, the wiring, and about 0.3 fF per switch junction, fitted to the first cut's bench) set the first sizes, at commit f2ab069. The bench then read about 0.07 LSB below the model from code 16 up, mostly because bits 3 to 1 were 0.5 to 0.8 fF heavy, so the second pass took each bit's weight from the bench itself (the nine steps and the full scale solved for the ten bit errors), at commit 30f78a0. Two attempts failed on the way. Bits 9 and 8 could not be shortened from the left, because rows 10, 12 and 14 have a unit in column 0 whose via sits 0.6 um from the track's start (the script now stops on a track trimmed past its first unit), so bit 9 became the reference and the lighter bits were lengthened. The first lengthening fell short by half, since a track beyond the shields gains less than half as much per um as one between them.
 
