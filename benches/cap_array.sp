@@ -29,7 +29,7 @@ xcmp_dac vdd 0 ramp_dac vth vp vpc req_dac comparator
 .csparam supply = {vdd}
 
 * the controller's p (FIXED_CAP_QUARTER_LSB / 4 in simtherm_ctrl.sv)
-.csparam p_controller = 7.5
+.csparam p_controller = 6.5
 
 * measurements
 .control

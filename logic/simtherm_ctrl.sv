@@ -9,8 +9,9 @@
 // publish nothing and start calibration again.
 
 module simtherm_ctrl #(
-    // p in quarter LSB: 7.5 LSB, the middle of p over the corners on the extracted array
-    parameter int FIXED_CAP_QUARTER_LSB = 30
+    // p in quarter LSB: 6.5 LSB, near the middle of p on the extracted array
+    // (5.93, 6.47 and 7.24 LSB at slow, tt and fast in the cap_array bench)
+    parameter int FIXED_CAP_QUARTER_LSB = 26
 ) (
     input  logic       clk,
     input  logic       rst_n,
