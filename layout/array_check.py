@@ -152,7 +152,7 @@ def check(units, expected):
         dx = sum(x for x, _ in places) / len(places) - centre[0]
         dy = sum(y for _, y in places) / len(places) - centre[1]
         if max(abs(dx), abs(dy)) > CENTRE_TOLERANCE_UM:
-            faults.append(f"{net}: centroid {dx:+.3f}, {dy:+.3f} um from the grid's centre")
+            faults.append(f"{net}: centroid {dx:+.3f}, {dy:+.3f} um off the array's centre")
     beside = {net for net, x, y, w, h in units
               if net in in_grid and ((round(w, 3), round(h, 3)) != size or (snap(x), snap(y)) not in grid)}
     for net in sorted(beside):
