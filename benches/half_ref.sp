@@ -15,9 +15,11 @@ btest test_half_src 0 v = v(vdd)
 .control
 set num_threads=1
 set xtrtol=7
-save v(vdd) v(valid) v(rst_ramp) v(win_ref) v(win_dac) v(req_ref) v(req_dac) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(unity0) v(unity1) v(unity2) v(unity3) v(unity4) v(unity5) v(unity6) v(unity7) v(unity8) v(unity9)
+save v(vdd) v(xcore.xiref.vr) v(valid) v(rst_ramp) v(win_ref) v(win_dac) v(req_ref) v(req_dac) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(unity0) v(unity1) v(unity2) v(unity3) v(unity4) v(unity5) v(unity6) v(unity7) v(unity8) v(unity9)
 stop when v(valid) > 0.8
-tran 10n 3m 0 100n
+* Every node starts at 0 V with the supply (uic): an operating point can land on a false
+* solution of res_xhigh_po thousands of volts away.
+tran 10n 3m 0 100n uic
 let stop_at = time[length(time) - 1] + 1u
 if stop_at < 3m
   delete all

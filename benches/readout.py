@@ -13,6 +13,7 @@ RIPPLE_ON = 0.08
 RIPPLE_OFF = 0.02
 RIPPLE_PHASES = 4
 SUPPLY_STEP_TIME = 4e-6
+BIAS_NODE = "xcore.xiref.vr"
 
 
 class ReadoutError(Exception):
@@ -174,6 +175,21 @@ def check_grants(data):
         raise ReadoutError(f"both grants were high in turn in the races released at {listed} us")
 
 
+def check_rails(data, margin=0.5):
+    """Every saved node voltage stays within the rails. The kit's res_xhigh_po has false solutions
+    thousands of volts away, and an initial operating point that lands on one leaves I_REF wrong
+    for the whole run while the codes still look plausible."""
+    if BIAS_NODE not in data:
+        raise ReadoutError(f"{BIAS_NODE} is not recorded, so the bias cannot be checked")
+    top = max(data["vdd"]) + margin
+    for name, values in data.items():
+        if name == "time" or "[" in name:
+            continue
+        low, high = min(values), max(values)
+        if low < -margin or high > top:
+            raise ReadoutError(f"{name} runs from {low:.4g} to {high:.4g} V, outside the rails")
+
+
 def conversion(data):
     found = codes(data)
     if not found:
@@ -271,6 +287,7 @@ def main(argv):
     try:
         data = load(path)
         check_grants(data)
+        check_rails(data)
         figures, notes = BENCHES[argv[1]](data)
     except ReadoutError as error:
         print(f"readout: {error}", file=sys.stderr)

@@ -272,3 +272,31 @@ def test_missing_grants_fail_the_command(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert "win_dac is not recorded" in done.stderr
+
+
+def rails_signals(vr):
+    signals = race_signals([(15e-6, 18.5e-6)], [(33e-6, 38.5e-6)])
+    signals["xcore.xiref.vr"] = vr
+    signals["@m.xcore.xsub.xmcas_out_ref.msky130_fd_pr__pfet_01v8[id]"] = lambda t: -200e-9
+    return signals
+
+
+def test_nodes_within_the_rails_pass(tmp_path):
+    readout.check_rails(readout.load(write(tmp_path / "r.txt", rails_signals(lambda t: 0.6), 45e-6)))
+
+
+@pytest.mark.parametrize("vr", [lambda t: -22415.0, lambda t: 0.6 if t < 20e-6 else 2.5])
+def test_a_node_off_the_rails_fails(tmp_path, vr):
+    data = readout.load(write(tmp_path / "r.txt", rails_signals(vr), 45e-6))
+    with pytest.raises(readout.ReadoutError, match="xcore.xiref.vr runs from"):
+        readout.check_rails(data)
+
+
+def test_missing_bias_node_fails_the_command(tmp_path):
+    signals = rails_signals(lambda t: 0.6)
+    del signals["xcore.xiref.vr"]
+    path = write(tmp_path / "r.txt", signals, 45e-6)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "readout.py"), "half_ref", str(path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "xcore.xiref.vr is not recorded" in done.stderr
