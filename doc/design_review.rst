@@ -139,3 +139,81 @@ The first cut was reviewed with single-race, block and whole-conversion simulati
      - serious
      - Not used. Deep weak inversion with more area is the only fix kept for the current-dependent mismatch.
      - start_up_time; calibration_unity
+
+Review of the corners work
+--------------------------
+
+The design with every transistor row met at every corner was reviewed by reading each leaf netlist, the layout script, the extraction and the controller, and with short block, arbiter and extraction runs. A second reading checked the changed plan once more. Each row is a failing case found there. Findings on the supply current, the CI budget, the model and the controller's bench are carried by the work on the model and on the routed controller, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 34 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The OTA tail of iref_gen mirrored vn_ref, which ``half`` doubles, so in half mode the tail halved: 32.7 nA a side at slow -40 C, below the 50 nA floor. The bias bench held half low.
+     - serious
+     - A tail unit (Mtail_half, gate on vn_half) that ``half`` switches in beside the diode's extra unit, so the tail keeps its current and its start-up path in both modes. The bias bench runs with half low and with half high.
+     - bias_floor and its 59 nA goal, in both modes (least branch 61.3 nA at slow -40 C in both)
+   * - The I_SUB diode's cascode shared vnc_ref and had 24 to 33 mV of VDS at 85 C, so the I_SUB copy ratio bowed by 0.3 to 0.4% from -40 to 85 C, about 2.5 LSB at 85 C, inside the I_SUB that the function rows measure.
+     - serious
+     - The diode and its copy are 4 x W=10 L=5 on a cascode gate of their own (vnc_sub), made by a self-cascode pair fed from PTAT units, so both cascodes keep 0.2 V or more from -40 to 85 C.
+     - isub_copy_bow (isub_copy bench, change of the copy ratio within 0.05% at every corner); inaccuracy once the model is built
+   * - Bits 8 to 3 used shrunk units so that MIM plus each bit's track added up at tt. MIM moves about 15% with the cap corner and wiring does not, so the major steps read +0.83 LSB at slow (code 512) and -0.95 LSB at fast (code 256).
+     - serious
+     - One unit (6.29 um) with the same local wiring for C_REF and bits 9 to 5, every four units of a row on one full-length plate track between VSS shields, each bit's tracks started where its wiring per unit matches bit 9's, and every strip pairing a C_REF row with a DAC row. Bits 4 and 3 are array units beside the bank with stubs trimmed to the array's wiring per unit. Bits 2 to 0 are MIM squares on minimum switches, trimmed at tt, because their error at the cap corners stays under 0.05 LSB. The steps read within 0.093 LSB at every corner.
+     - major_steps (steps bench of cap_array.toml, within 0.5 LSB at tt, slow and fast on the extracted layout)
+   * - Nothing in CI held the common centroid or the DAC's linearity: a placement slip at equal unit counts passes DRC, LVS and reference_ratio.
+     - serious
+     - A project test reads the GDS, traces every MIM top plate to its net, and checks the grid, the dummy ring, each net's centroid and the unit counts against the schematic. A planted placement slip fails it. The major steps are a row of the array's configuration.
+     - ``make check`` (array check and its tests), the planted slip in cap_array.toml, major_steps
+   * - The analog core (3.12 uA at tt 27 C) and the ungated controller (1.96 uA through the stock flow) add to about 5.05 uA against 5 uA.
+     - serious
+     - The analog core is held at or under 3.3 uA (3.24 uA with the I_SUB cascode bias). Clock gating with sky130_fd_sc_hd__dlclkp_1 and a tree of the smallest clock buffers come with the routed controller.
+     - bias bench supply currents; supply_current, with the routed controller (open)
+   * - CI had no room for the last benches: 268 to 314 CPU-minutes already, and the model, agreement, flow and power runs would add about 30 to 50.
+     - serious
+     - The model's agreement is a bench of its own, so a fault aimed at the model's rows reruns block simulations only. The power row's analog share will come from a core transient over a few races. A 200 ns maximum step was run beside 100 ns and not taken, because a race changed its decision at a 19.7 ns gap, so whole_circuit_cpu stays open with its figures.
+     - CI time in the README; whole_circuit_cpu in the pending list
+   * - The merged extraction wrote one finger's junction times m, where the end fingers are unshared: ramp_ref's junction fell from 7.99 to 7.57 um2.
+     - minor
+     - Each merged transistor takes the junctions of its group from a flat extraction, shared out per unit.
+     - per-net totals of the merged extraction against the flat one, in ``make check``
+   * - The planted layout fault (a C_REF unit dropped) is caught by LVS only, because one unit moves reference_ratio by about 7 LSB inside its window.
+     - minor
+     - None needed. The placement slip is now a second layout fault, caught by the array check.
+     - lvs; the array check's planted slip
+   * - Comments that no longer held: Mtop_pnp's current at slow -40 C, the OTA loads' reason, the I_SUB ratio's range, and the controller's wait after ``cal`` (48 cycles, not 32).
+     - minor
+     - Every device comment of iref_gen and the subtractor now gives its reason and current, in both modes of ``half`` where it changes. The controller's wait after a change of ``cal`` or ``half`` is 48 cycles in every document.
+     - reading of the netlists
+   * - Icarus gave plausible wrong codes on ``disable fork`` across blocks and did not compile an automatic variable inside a fork.
+     - minor
+     - The model avoids both, and the controller's bench checks every code against an expectation computed apart from the model's events. Carried by the work on the model.
+     - logic_bench (open)
+   * - The LSB has 5% margin (0.19 C against 0.2), and a two-point trim through the transistor codes leaves about -1.1 C at 27 C, which passes 2 C but not the 1 C stretch. The PTAT share of I_REF trades the two.
+     - minor
+     - The model prints the trimmed error and the LSB against the PTAT share. Carried by the work on the model.
+     - lsb, inaccuracy and inaccuracy_stretch (open)
+   * - A tail copied from the VBE/R branch alone has a zero-current state, because the compensation capacitor pulls vg_out up during the supply ramp, and no bench watched I_REF start.
+     - serious
+     - The half-mode tail unit follows vn_ref's diode, which the PTAT share starts. ptat_start also watches I_REF settle to 1% with half low and with half high.
+     - iref_start_up (ptat_start bench, at most 250 us at -40 and 85 C in both modes)
+   * - A row holding the I_SUB copy ratio within 0.05% fails where the cascode has room, because the ratio is 1.0006 already at slow -40 C.
+     - minor
+     - The row holds the ratio's change from -40 to 85 C, which the trim cannot remove, and the bench prints the ratio at both ends.
+     - isub_copy_bow
+   * - p spans 6.75 to 8.49 LSB over the corners, a 2 LSB window centred on the controller's 7.5 LSB leaves 0.015 LSB at fast, and half-LSB steps cannot centre it.
+     - serious
+     - The controller's p is in quarter-LSB steps, round(960(4c + 2 + 4p)/(4u + 2 + 4p)), and the row holds the measured p within 1 LSB of the controller's p at every corner.
+     - fixed_capacitance (cap_array bench); controller smoke test
+   * - The 200 ns step conflicts with the slow latch, whose hold edges are 150 to 300 ns, and earlier clean-clone CIs lost 1 run in 36 to flips that one run a deck cannot show.
+     - serious
+     - About 660 fF on each hold node makes every hold edge 251 ns or longer at every corner (84 ns at fast and -40 C with 200 fF), with a regeneration time constant of at most 1.81 us, so the tie call after 5 cycles spans 5.5 of them. The 200 ns step was run side by side and not taken.
+     - the grant check of every whole-circuit run; the side-by-side runs in the design notes
+   * - The inaccuracy row has only a maximum, so a signed worst error passes any negative error.
+     - serious
+     - model.inaccuracy_c is the largest absolute error, and the model's tests cover both signs. Carried by the work on the model.
+     - inaccuracy (open)
