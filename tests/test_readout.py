@@ -28,6 +28,11 @@ def write(path, signals, stop, step=0.1e-6):
     return path
 
 
+def run_readout(bench, path):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "readout.py"), bench, str(path)],
+                          capture_output=True, text=True)
+
+
 def pulse(start, width):
     return lambda t: VDD if start <= t < start + width else 0.0
 
@@ -191,8 +196,7 @@ def test_garbled_files_fail(tmp_path, text, message):
 
 
 def test_missing_file_fails_the_command(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "readout.py"), "conversion", str(tmp_path / "none.txt")],
-                          capture_output=True, text=True)
+    done = run_readout("conversion", tmp_path / "none.txt")
     assert done.returncode == 1
     assert "cannot read" in done.stderr
     assert "=" not in done.stdout
@@ -267,9 +271,7 @@ def test_grants_during_the_supply_ramp_are_not_judged(tmp_path):
 def test_missing_grants_fail_the_command(tmp_path):
     signals = race_signals([(15e-6, 18.5e-6)], [(33e-6, 38.5e-6)])
     del signals["win_dac"]
-    path = write(tmp_path / "r.txt", signals, 45e-6)
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "readout.py"), "conversion", str(path)],
-                          capture_output=True, text=True)
+    done = run_readout("conversion", write(tmp_path / "r.txt", signals, 45e-6))
     assert done.returncode == 1
     assert "win_dac is not recorded" in done.stderr
 
@@ -295,8 +297,6 @@ def test_a_node_off_the_rails_fails(tmp_path, vr):
 def test_missing_bias_node_fails_the_command(tmp_path):
     signals = rails_signals(lambda t: 0.6)
     del signals["xcore.xiref.vr"]
-    path = write(tmp_path / "r.txt", signals, 45e-6)
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "readout.py"), "half_ref", str(path)],
-                          capture_output=True, text=True)
+    done = run_readout("half_ref", write(tmp_path / "r.txt", signals, 45e-6))
     assert done.returncode == 1
     assert "xcore.xiref.vr is not recorded" in done.stderr
