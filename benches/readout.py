@@ -176,18 +176,15 @@ def check_grants(data):
 
 
 def check_rails(data, margin=0.5):
-    """Every saved node voltage stays within the rails. The kit's res_xhigh_po has false solutions
+    """The VBE/R node of iref_gen stays within the rails. The kit's res_xhigh_po has false solutions
     thousands of volts away, and an initial operating point that lands on one leaves I_REF wrong
     for the whole run while the codes still look plausible."""
     if BIAS_NODE not in data:
         raise ReadoutError(f"{BIAS_NODE} is not recorded, so the bias cannot be checked")
-    top = max(data["vdd"]) + margin
-    for name, values in data.items():
-        if name == "time" or "[" in name:
-            continue
-        low, high = min(values), max(values)
-        if low < -margin or high > top:
-            raise ReadoutError(f"{name} runs from {low:.4g} to {high:.4g} V, outside the rails")
+    values = data[BIAS_NODE]
+    low, high = min(values), max(values)
+    if low < -margin or high > max(data["vdd"]) + margin:
+        raise ReadoutError(f"{BIAS_NODE} runs from {low:.4g} to {high:.4g} V, outside the rails")
 
 
 def conversion(data):

@@ -29,9 +29,9 @@ save v(vdd) v(xcore.xiref.vr) v(valid) v(rst_ramp) v(win_ref) v(win_dac) v(req_r
 stop when v(count) > 4.5
 * Every node starts at 0 V with the supply (uic): an operating point can land on a false
 * solution of res_xhigh_po thousands of volts away.
-tran 10n 4m 0 100n uic
+tran 10n 5m 0 100n uic
 let stop_at = time[length(time) - 1] + 1u
-if stop_at < 4m
+if stop_at < 5m
   delete all
   stop when time > $&stop_at
   resume

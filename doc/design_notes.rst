@@ -271,7 +271,7 @@ A 200 ns maximum step, side by side
    With the 660 fF latch, the 200 ns step was run beside the 100 ns one on the schematic with the earlier drawn array, each pair started together with ``signoff sim``. The conversions at tt and 27 C, slow at -40 and 85 C and fast at -40 and 85 C gave the same code and unity code at both steps, with 17 to 18% fewer time points and 8 to 17% less analysis time. Two calibration races at slow had both requests cross within one 100 ns step, and the 200 ns runs placed them 22.5 ns (-40 C) and 19.7 ns (85 C) apart. At 85 C that race went to the other side, although the unity code stayed at 953. The supply runs gave the same codes at every corner. half_ref over its ten samples at tt and at slow read every code and unity code within 1 LSB of the 100 ns run, with 18% fewer time points and 12 to 16% less analysis time, apart from the sample with the false operating point described below, which was wrong at both steps. The ripple runs, which hold most of CI's time, were stopped before they ran. A race placed 19.7 ns apart at one step changed its decision, which the judging rules of this lever (code and unity within 2 LSB, no changed decision in a race decided by more than 10 ns, no late grant) do not allow, so the decks keep 100 ns.
 
 False operating point in a mismatch sample
-   half_ref at tt read -7 LSB in mismatch sample 9 once the I_SUB cascode bias and the half-mode tail were in (``signoff sim``, commit 4226cbc and later), with a unity code of 975 and races of 16 to 22 us in place of about 50 us. The initial operating point, taken with VDD at 0 V, had landed on a false solution of res_xhigh_po with the VBE/R node of iref_gen at -22.4 kV, so the VBE loop never ran and I_REF was several times too large for the whole run. The codes still looked plausible, because both ramps took the same wrong current, and the run took 19.7k time points against about 37k for the other samples. Smaller steps kept the false state (50 and 20 ns read -3 and -2 LSB). The whole-circuit decks now start every node at 0 V with the supply (``uic``), which is the true state at t = 0, and the readout fails a run in which a saved node leaves the rails by more than 0.5 V. The VBE/R node is saved for that. With ``uic`` the same sample read a unity code of 970 and -1 LSB in 38.2k points, and sample 8 read the same codes as before.
+   half_ref at tt read -7 LSB in mismatch sample 9 once the I_SUB cascode bias and the half-mode tail were in (``signoff sim``, commit 4226cbc and later), with a unity code of 975 and races of 16 to 22 us in place of about 50 us. The initial operating point, taken with VDD at 0 V, had landed on a false solution of res_xhigh_po with the VBE/R node of iref_gen at -22.4 kV, so the VBE loop never ran and I_REF was several times too large for the whole run. The codes still looked plausible, because both ramps took the same wrong current, and the run took 19.7k time points against about 37k for the other samples. Smaller steps kept the false state (50 and 20 ns read -3 and -2 LSB). The whole-circuit decks now start every node at 0 V with the supply (``uic``), which is the true state at t = 0, and the readout fails a run in which the VBE/R node, now saved by every whole-circuit deck, leaves the rails by more than 0.5 V. With ``uic`` the same sample read a unity code of 970 and -1 LSB in 38.2k points, and sample 8 read the same codes as before.
 
 One unit size in the array
    The trimmed units of bits 8 to 3 (see the note on the plate wiring of the small bits) held the major steps at tt only, so the array was redrawn with every unit at 6.29 um and the same local wiring (commit 882d029). Every unit's stub runs from its strip to the centre of its band, and every four units of a row share one plate track that runs the whole row to the last trunk, between VSS shields, so each bit carries the same length of track per unit. Bit 5 has two units in each middle row and takes the track on the middle band's centre line, which both rows reach. The first extraction showed three couplings between DAC plates, which count at some code steps and not at others. The top plates of neighbouring rows across a gap coupled bits 9 and 8 by 11.6 fF, and a VSS grid on m4 between all caps took that to 0.36 fF. Across a strip the top plates face each other unshielded, so every strip now pairs a row of C_REF with a row of the DAC: bit 9 is in rows 1, 3, 12 and 14, bit 8 in rows 5 and 10, the middle bits in rows 7 and 8. The plate trunks moved to a 1 um pitch with VSS lines between them. Per unit, bits 9, 8 and 7 then read 15.48, 15.41 and 15.40 fF of wiring, bits 6 and 5 15.73 and 16.43 fF (their bank lines and trunks), and bits 7, 6 and 5 still couple by 1.22, 0.59 and 0.57 fF, where the middle stubs cross the other middle tracks.

@@ -300,3 +300,9 @@ def test_missing_bias_node_fails_the_command(tmp_path):
     done = run_readout("half_ref", write(tmp_path / "r.txt", signals, 45e-6))
     assert done.returncode == 1
     assert "xcore.xiref.vr is not recorded" in done.stderr
+
+
+def test_other_vectors_beyond_the_rails_are_not_judged(tmp_path):
+    signals = rails_signals(lambda t: 0.6)
+    signals["count"] = lambda t: 4.99
+    readout.check_rails(readout.load(write(tmp_path / "r.txt", signals, 45e-6)))
