@@ -273,6 +273,9 @@ A 200 ns maximum step, side by side
 False operating point in a mismatch sample
    half_ref at tt read -7 LSB in mismatch sample 9 once the I_SUB cascode bias and the half-mode tail were in (``signoff sim``, commit 4226cbc and later), with a unity code of 975 and races of 16 to 22 us in place of about 50 us. The initial operating point, taken with VDD at 0 V, had landed on a false solution of res_xhigh_po with the VBE/R node of iref_gen at -22.4 kV, so the VBE loop never ran and I_REF was several times too large for the whole run. The codes still looked plausible, because both ramps took the same wrong current, and the run took 19.7k time points against about 37k for the other samples. Smaller steps kept the false state (50 and 20 ns read -3 and -2 LSB). The whole-circuit decks now start every node at 0 V with the supply (``uic``), which is the true state at t = 0, and the readout fails a run in which the VBE/R node, now saved by every whole-circuit deck, leaves the rails by more than 0.5 V. With ``uic`` the same sample read a unity code of 970 and -1 LSB in 38.2k points, and sample 8 read the same codes as before.
 
+Ripple run too short at slow
+   In the clean-clone CI of commit cd6f95e both ripple runs at slow ended at their 4 ms stop with three rippled conversions of four, so the readout failed them. With the slower latch every race waits a little longer for its grant, and at slow the strobes came at 1.632, 2.266, 2.900 and 3.534 ms, which puts the fifth at about 4.17 ms. The ripple deck now runs to 5 ms at most. It still stops 1 us after its fifth strobe, so the other corners take no longer. The same CI failed every ripple run on the readout's new rail check as well, which then judged every saved vector and took the deck's strobe counter (up to 5 V) for a node. The check now reads the VBE/R node only.
+
 One unit size in the array
    The trimmed units of bits 8 to 3 (see the note on the plate wiring of the small bits) held the major steps at tt only, so the array was redrawn with every unit at 6.29 um and the same local wiring (commit 882d029). Every unit's stub runs from its strip to the centre of its band, and every four units of a row share one plate track that runs the whole row to the last trunk, between VSS shields, so each bit carries the same length of track per unit. Bit 5 has two units in each middle row and takes the track on the middle band's centre line, which both rows reach. The first extraction showed three couplings between DAC plates, which count at some code steps and not at others. The top plates of neighbouring rows across a gap coupled bits 9 and 8 by 11.6 fF, and a VSS grid on m4 between all caps took that to 0.36 fF. Across a strip the top plates face each other unshielded, so every strip now pairs a row of C_REF with a row of the DAC: bit 9 is in rows 1, 3, 12 and 14, bit 8 in rows 5 and 10, the middle bits in rows 7 and 8. The plate trunks moved to a 1 um pitch with VSS lines between them. Per unit, bits 9, 8 and 7 then read 15.48, 15.41 and 15.40 fF of wiring, bits 6 and 5 15.73 and 16.43 fF (their bank lines and trunks), and bits 7, 6 and 5 still couple by 1.22, 0.59 and 0.57 fF, where the middle stubs cross the other middle tracks.
 
