@@ -41,7 +41,7 @@ signoff: all
 # the temperature ends, the array's major steps, and the block benches with
 # ngspice's model checks on.
 CROSSINGS := ff_low_supply ss_passives_low ff_passives_high
-CROSSING_BENCHES := bias ota_loop ptat_start line comparator cap_array
+CROSSING_BENCHES := bias ota_loop ptat_start line comparator cap_array isub_copy
 
 crossings: all
 	@mkdir -p build/crossings

@@ -145,8 +145,10 @@ Crossings of the ranges
 
    Every block works at every crossing. p is missed where the MIM capacitance is low, because the comparator's input charge does not scale with the array. Its error reaches the code as (p - 7.5)(1 - I_SUB/I_REF), at most about 2.4 LSB at -40 C, and it stays listed with the fast corner's miss.
 
+   The same crossings on commit 4723680 (the half-mode tail, the I_SUB cascode bias, the redrawn array and the 660 fF latch), with isub_copy added: every row held but fixed_capacitance at ss with res and cap low, where p read 1.02 LSB above the controller's 6.5 LSB (limit 1 LSB). bias_floor read 61.3 nA or more, ota_phase_margin 65.9 degrees or more, ptat_start_up and iref_start_up 104.7 us or less, line_rejection 0.121 LSB or less, isub_copy_bow 0.012% or less and comparator_headroom 272 mV or more. At ff with res and cap high p sat 0.79 LSB below the controller's, and at ff and 1.62 V 0.72 LSB above it. The miss stands in the pending list.
+
 Model checks on
-   ``make model-checks`` reruns every block bench (bias, ota_loop, ptat_start, line, comparator, cap_array) at the slow corner in plain ngspice with its model checks on, from the decks that signoff writes. At commit 67dc6a7 all nine runs were clean. Before the bin changes, ptat_start and ota_loop stopped with "Pclm is not positive".
+   ``make model-checks`` reruns every block bench (bias, ota_loop, ptat_start, line, comparator, cap_array) at the slow corner in plain ngspice with its model checks on, from the decks that signoff writes. At commit 67dc6a7 all nine runs were clean. At commit 4723680, with isub_copy added to the list, all ten runs were clean. Before the bin changes, ptat_start and ota_loop stopped with "Pclm is not positive".
 
 Temperatures between the ends
    The rows sweep only -40, 27 and 85 C, so ``make temperatures`` converts at 0 and 50 C at each corner, outside CI. On the schematic with the drawn array extracted, at commit ce7f850 (chgtol 0.1 fC, the loser's stack node clamped in the arbiter):
@@ -213,6 +215,8 @@ Temperatures between the ends
         - 388, -2.19 LSB
         - 651, -1.42 LSB
         - 1.168 / 1.176
+
+   On commit 4723680, with p at 6.5 LSB in quarter steps and the redrawn array, every run gave a valid code within -0.07 to +0.61 LSB of 960 I_SUB/I_REF: 384 and 646 at tt (0 and 50 C, errors -0.07 and +0.29 LSB), 380 and 641 at slow (+0.61 and +0.23), and 390 and 652 at fast (+0.05 and +0.32), with the first code at 1.24 to 1.63 ms.
 
 Arbiter flips under the sharper request edges
    The comparator's new output inverters give request edges of about 170 ps. In the ripple bench at fast, before the ripple started, the latch flipped in three races with chgtol=1e-15: one time step of about 30 ns carried req_ref through its whole edge, and in the 2.5 ns step that carried req_dac 31 ns later the latch landed in the DAC state. ngspice starts each Newton solve from the previous point, and with both a full input swing and a latch of a few fF in one step it can converge to the other stable state. A short run of the same deck with chgtol=1e-16 had no flip up to 640 us, where a 20 ns maximum step also worked at 1.9 times the cost, and 10 fF on each latch node did not help. CI then runs with chgtol=1e-16, and its conversion at tt and -40 C still flipped once (race released at 674 us, a 24.5 ns step over req_ref and a 2.2 ns step over req_dac). Short runs of that deck up to 712 us with chgtol=1e-17 (6% more time points) or with the last output inverter lengthened from L=0.15 to L=1 (1% more) had no flip there, but the fast deck run to 1.11 ms with chgtol=1e-16 still flipped with either change: in races released at 644 and 1040 us with chgtol=1e-17, and at 1040 us with the longer inverter. Neither is a fix, so neither is taken. The next step is to keep the solver from taking a request edge and the latch's answer in one step, for example with a maximum step near 10 ns during each race's crossing window only, or an arbiter whose decision does not rest on a few-fF node.
