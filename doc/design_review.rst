@@ -168,7 +168,7 @@ The design with every transistor row met at every corner was reviewed by reading
    * - Nothing in CI held the common centroid or the DAC's linearity: a placement slip at equal unit counts passes DRC, LVS and reference_ratio.
      - serious
      - A project test reads the GDS, traces every MIM top plate to its net, and checks the grid, the dummy ring, each net's centroid and the unit counts against the schematic. A planted placement slip fails it. The major steps are a row of the array's configuration.
-     - ``make check`` (array check and its tests), the planted slip in cap_array.toml, major_steps
+     - ``make check`` (the array check on the drawn GDS and on the planted slip, drawn in a copy), the planted slip as a fault of cap_array.toml, major_steps
    * - The analog core (3.12 uA at tt 27 C) and the ungated controller (1.96 uA through the stock flow) add to about 5.05 uA against 5 uA.
      - serious
      - The analog core is held at or under 3.3 uA (3.24 uA with the I_SUB cascode bias). Clock gating with sky130_fd_sc_hd__dlclkp_1 and a tree of the smallest clock buffers come with the routed controller.

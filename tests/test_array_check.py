@@ -1,5 +1,6 @@
 """The common-centroid check of the drawn array, on grids and a GDS written here."""
 
+import os
 import subprocess
 import sys
 from collections import Counter
@@ -135,3 +136,21 @@ def test_extra_dummy_column_and_unit_size_bank_cap_kept_out_of_the_grid():
     units = grid() + [("VSS", 6 * PITCH, row * PITCH, UNIT, UNIT) for row in range(6)]
     units.append(("plateC", 20 * PITCH, 2 * PITCH, UNIT, UNIT))
     assert array_check.check(units, schematic({"plateC": Counter({(UNIT, UNIT): 1})})) == []
+
+
+def test_planted_placement_slip_fails_the_drawn_array(tmp_path):
+    """The planted slip of the layout faults, applied to a copy of the script and drawn by Magic."""
+    (tmp_path / "layout").mkdir()
+    script = tmp_path / "layout" / "cap_array.tcl"
+    script.write_text((ROOT / "layout" / "cap_array.tcl").read_text())
+    patch = ROOT / "tests" / "faults" / "cap_array_placement_slip.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)], cwd=tmp_path, check=True,
+                   stdin=subprocess.DEVNULL, capture_output=True, env={**os.environ, "LAYOUT_OUT": str(tmp_path)})
+    schematic = ROOT / "build" / "netlists" / "cap_array_drawn.spice"
+    assert schematic.exists(), "run make layout first"
+    expected = array_check.schematic_units(schematic.read_text().splitlines())
+    faults = array_check.check(array_check.read_units(str(tmp_path / "cap_array.gds")), expected)
+    assert any(fault.startswith("plate8: centroid") for fault in faults)
+    assert not any("schematic" in fault for fault in faults)
