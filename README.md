@@ -74,7 +74,7 @@ Outside CI, `make crossings` runs each block's bench at the crossings of the ran
 
 Every whole-circuit deck runs the controller inside ngspice through d_cosim and Icarus, with the core, the kit's buffer cells between them, and the clock and threshold through 10 kΩ with 5 ns edges. The capacitor array is its extraction with parallel devices merged (44 MOS, where a flat extraction holds 520), each merged transistor carrying the junctions of its fingers from the flat extraction, and with its MIM units joined by net pair and size (11 instances). Gear integration, a maximum step of 100 ns and ngspice's default charge tolerance are used throughout, and every deck starts all nodes at 0 V with the supply (`uic`), because an initial operating point once landed on a false solution of res_xhigh_po thousands of volts away. A maximum step of 1 µs let the simulated comparator delays wander between races at 85 °C, and 200 ns moved a race's decision (doc/design_notes.rst). The arbiter's latch is slow on purpose (hold edges of 251 ns or more at every corner), so that no single time step holds a whole decision and flips it. The linear solver is ngspice's sparse solver, not KLU. The readout fails any run in which both grants were high in turn within one race, or in which the VBE/R node of iref_gen left the rails.
 
-Run times of the clean-clone `.ci/run` of commit 4723680, with an empty HOME, on this machine's 8 cores and with nothing else running: 16.3 minutes wall time and 116 CPU-minutes (`time`: user 114.4 min, sys 1.4 min), against an aim of 30 minutes. The failed clean-clone run of cd6f95e before it took 16.4 minutes and 117 CPU-minutes. The clean-clone runs of commits 43ff0da and 4e34282, on other machines of this kind, took 36 to 42 minutes and 268 to 314 CPU-minutes. CPU time is only compared between runs made side by side, so these records do not tell how much of the difference comes from the machine, which can differ by 2x, and how much from the design. ngspice's own analysis time of the whole-circuit runs of 4723680, with eight runs sharing the machine:
+Run times of the clean-clone `.ci/run` of commit 4723680, with an empty HOME, on this machine's 8 cores and with nothing else running: 16.3 minutes wall time and 116 CPU-minutes (`time`: user 114.4 min, sys 1.4 min), against an aim of 30 minutes. The failed clean-clone run of cd6f95e before it took 16.4 minutes and 117 CPU-minutes. A later clean-clone run, of a2081d3 (one more test in `make check`, documents and pending reasons), repeated every figure of the tables above and took 18.9 minutes and 138 CPU-minutes (user 135.9 min, sys 1.6 min). The clean-clone runs of commits 43ff0da and 4e34282, on other machines of this kind, took 36 to 42 minutes and 268 to 314 CPU-minutes. CPU time is only compared between runs made side by side, so these records do not tell how much of the difference comes from the machine, which can differ by 2x, and how much from the design. ngspice's own analysis time of the whole-circuit runs of 4723680, with eight runs sharing the machine:
 
 | bench | runs | simulated | time points of one run | analysis time of one run | analysis time, all runs |
 |---|---|---|---|---|---|
