@@ -22,40 +22,95 @@ xload 0 req 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 
 .control
 set num_threads=1
 
-* Bias branches, each a name and then the device that carries it. The I_SUB signal
-* path (i_sub_na, i_ramp_dac_na) is the measurand and runs lower at -40 C, and the
-* start-up branch carries no static current, so neither is listed.
+* Bias branches, each a name and then the device that carries it: every MOS of the four
+* blocks that carries static bias current, legs that sum into a node included. Resistors
+* and the pnp sit in series with a listed MOS. Left out, because they carry no bias current
+* of their own: the start-up branch, switches and inverters, the comparator's input pairs,
+* their loads and its output inverters (steered by the input), and the I_SUB signal path
+* (i_sub_na, i_ramp_dac_na), which is the measurand and runs lower at -40 C.
 set branches = ( i_ptat_na xptat.xm1.msky130_fd_pr__nfet_01v8
++ i_ptat_k_na xptat.xm2.msky130_fd_pr__nfet_01v8
++ i_ptat_ncas_a_na xptat.xmncas_a.msky130_fd_pr__nfet_01v8
++ i_ptat_ncas_b_na xptat.xmncas_b.msky130_fd_pr__nfet_01v8
++ i_ptat_top_a_na xptat.xmtop_a.msky130_fd_pr__pfet_01v8
++ i_ptat_cas_a_na xptat.xmcas_a.msky130_fd_pr__pfet_01v8
 + i_ptat_r_na xptat.xmtop_b.msky130_fd_pr__pfet_01v8
++ i_ptat_cas_b_na xptat.xmcas_b.msky130_fd_pr__pfet_01v8
 + i_vpc_bias_na xptat.xmbias_n.msky130_fd_pr__nfet_01v8
++ i_vpc_bias_p0_na xptat.xmbias_p0.msky130_fd_pr__pfet_01v8
++ i_vpc_bias_p1_na xptat.xmbias_p1.msky130_fd_pr__pfet_01v8
 + i_pnp_na xiref.xmtop_pnp.msky130_fd_pr__pfet_01v8
++ i_pnp_cas_na xiref.xmcas_pnp.msky130_fd_pr__pfet_01v8
 + i_ota_out_na xiref.xmin_p.msky130_fd_pr__nfet_01v8
 + i_ota_load_na xiref.xmin_n.msky130_fd_pr__nfet_01v8
++ i_ota_load_d_na xiref.xmload_d.msky130_fd_pr__pfet_01v8
++ i_ota_load_o_na xiref.xmload_o.msky130_fd_pr__pfet_01v8
++ i_ota_sink_na xiref.xmtail.msky130_fd_pr__nfet_01v8
 + i_vbe_na xiref.xmtop_r.msky130_fd_pr__pfet_01v8
++ i_vbe_cas_na xiref.xmcas_r.msky130_fd_pr__pfet_01v8
++ i_ref_vbe_na xiref.xmtop_copy.msky130_fd_pr__pfet_01v8
++ i_ref_vbe_cas_na xiref.xmcas_copy.msky130_fd_pr__pfet_01v8
++ i_ref_ptat_na xiref.xmtop_share.msky130_fd_pr__pfet_01v8
++ i_ref_ptat_cas_na xiref.xmcas_share.msky130_fd_pr__pfet_01v8
++ i_ref_ptat_half_a_na xiref.xmtop_sharehalf_a.msky130_fd_pr__pfet_01v8
++ i_ref_ptat_half_b_na xiref.xmtop_sharehalf_b.msky130_fd_pr__pfet_01v8
++ i_ref_ptat_half_cas_na xiref.xmcas_sharehalf.msky130_fd_pr__pfet_01v8
 + i_ref_na xiref.xmtop_diode.msky130_fd_pr__nfet_01v8
++ i_ref_cas_na xiref.xmcas_diode.msky130_fd_pr__nfet_01v8
++ i_vnc_vbe_na xiref.xmtop_nc.msky130_fd_pr__pfet_01v8
++ i_vnc_vbe_cas_na xiref.xmcas_nc.msky130_fd_pr__pfet_01v8
++ i_vnc_ptat_na xiref.xmtop_ncp0.msky130_fd_pr__pfet_01v8
++ i_vnc_ptat_cas_na xiref.xmcas_ncp0.msky130_fd_pr__pfet_01v8
 + i_vnc_bias_na xiref.xmbias_n0.msky130_fd_pr__nfet_01v8
++ i_vnc_bias_n1_na xiref.xmbias_n1.msky130_fd_pr__nfet_01v8
++ i_vnc_bias_n2_na xiref.xmbias_n2.msky130_fd_pr__nfet_01v8
++ i_vnc_bias_n3_na xiref.xmbias_n3.msky130_fd_pr__nfet_01v8
 + i_sub_ptat_na xsub.xmtop_ptat.msky130_fd_pr__pfet_01v8
++ i_sub_ptat_cas_na xsub.xmcas_ptat.msky130_fd_pr__pfet_01v8
 + i_sub_ref_na xsub.xmtop_ref.msky130_fd_pr__nfet_01v8
++ i_sub_ref_cas_na xsub.xmcas_ref.msky130_fd_pr__nfet_01v8
 + i_refcopy_na xsub.xmtop_refcopy.msky130_fd_pr__nfet_01v8
++ i_refcopy_cas_na xsub.xmcas_refcopy.msky130_fd_pr__nfet_01v8
 + i_sub_cascode_bias_na xsub.xmtop_subbias.msky130_fd_pr__pfet_01v8
++ i_sub_cascode_bias_cas_na xsub.xmcas_subbias.msky130_fd_pr__pfet_01v8
++ i_sub_cascode_pair_na xsub.xmbias_sub.msky130_fd_pr__nfet_01v8
++ i_sub_cascode_foot_na xsub.xmbias_subfoot.msky130_fd_pr__nfet_01v8
++ i_ramp_ref_diode_na xsub.xmin_ref.msky130_fd_pr__pfet_01v8
 + i_ramp_ref_in_na xsub.xmcas_in_ref.msky130_fd_pr__pfet_01v8
++ i_ramp_ref_out_na xsub.xmout_ref.msky130_fd_pr__pfet_01v8
 + i_ramp_ref_na xsub.xmcas_out_ref.msky130_fd_pr__pfet_01v8
 + i_cmp_tail_na xcmp.xmt.msky130_fd_pr__pfet_01v8
++ i_cmp_tail_cas_na xcmp.xmtc.msky130_fd_pr__pfet_01v8
 + i_cmp_nbias_na xcmp.xmb.msky130_fd_pr__pfet_01v8
++ i_cmp_nbias_cas_na xcmp.xmbc.msky130_fd_pr__pfet_01v8
++ i_cmp_nbias_diode_na xcmp.xm5.msky130_fd_pr__nfet_01v8
 + i_cmp_tail2_na xcmp.xm6.msky130_fd_pr__nfet_01v8
 + i_cmp_follow_d1_na xcmp.xms1.msky130_fd_pr__pfet_01v8
-+ i_cmp_follow_o1_na xcmp.xms2.msky130_fd_pr__pfet_01v8 )
++ i_cmp_follow_d1_cas_na xcmp.xms1c.msky130_fd_pr__pfet_01v8
++ i_cmp_follower_d1_na xcmp.xmf1.msky130_fd_pr__pfet_01v8_lvt
++ i_cmp_follow_o1_na xcmp.xms2.msky130_fd_pr__pfet_01v8
++ i_cmp_follow_o1_cas_na xcmp.xms2c.msky130_fd_pr__pfet_01v8
++ i_cmp_follower_o1_na xcmp.xmf2.msky130_fd_pr__pfet_01v8_lvt )
+
+* Branches that half switches in, judged with half high only
+set half_branches = ( i_ota_sink_half_na xiref.xmtail_half.msky130_fd_pr__nfet_01v8
++ i_ref_half_na xiref.xmtop_half.msky130_fd_pr__nfet_01v8
++ i_ref_half_cas_na xiref.xmcas_half.msky130_fd_pr__nfet_01v8 )
 
 * half low, then half high from power-up
 foreach level 0 1
   alterparam half_level=$level
   reset
+  set judged = ( $branches )
+  if $level = 1
+    set judged = ( $branches $half_branches )
+  end
 
 * reset drops the save list
   save i(vdd_ptat) i(vdd_iref) i(vdd_sub) i(vdd_cmp) v(xiref.ve) v(xiref.vr)
   save @m.xsub.xmtop_sub.msky130_fd_pr__nfet_01v8[id] @m.xsub.xmcas_out_dac.msky130_fd_pr__pfet_01v8[id]
   let is_name = 1
-  foreach word $branches
+  foreach word $judged
     if is_name = 0
       save @m.{$word}[id]
     end
@@ -88,7 +143,7 @@ foreach level 0 1
 * least bias branch of this mode
   let least = 1e9
   let is_name = 1
-  foreach word $branches
+  foreach word $judged
     if is_name
       set branch = $word
     else

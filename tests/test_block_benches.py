@@ -24,6 +24,10 @@ vbias bias 0 1
 msky130_fd_pr__pfet_01v8 bias bias 0 0 standin w={w*1e-6} l=1e-6
 vbias bias 0 1
 .ends
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0
+msky130_fd_pr__pfet_01v8_lvt bias bias 0 0 standin w={w*1e-6} l=1e-6
+vbias bias 0 1
+.ends
 """
 
 
@@ -46,9 +50,9 @@ def run(tmp_path, text):
 
 # bias
 
-def branches():
+def branches(name="branches"):
     _, control = split(BIAS)
-    listed = re.search(r"set branches = \((.*?)\)", control.replace("\n+", " "), re.S).group(1).split()
+    listed = re.search(rf"set {name} = \((.*?)\)", control.replace("\n+", " "), re.S).group(1).split()
     return list(zip(listed[0::2], listed[1::2]))
 
 
@@ -58,7 +62,7 @@ def bias_deck(currents, supplies, offset_mv=0.0, drop=None):
     ports = {line.split()[-1]: len(line.split()) - 2 for line in circuit.splitlines() if re.match(r"x(ptat|iref|sub|cmp) ", line)}
     cells = {"xptat": "ptat_core", "xiref": "iref_gen", "xsub": "subtractor", "xcmp": "comparator"}
     body = {cell: [] for cell in cells.values()}
-    devices = branches() + [("i_sub_na", "xsub.xmtop_sub.msky130_fd_pr__nfet_01v8"),
+    devices = branches() + branches("half_branches") + [("i_sub_na", "xsub.xmtop_sub.msky130_fd_pr__nfet_01v8"),
                             ("i_ramp_dac_na", "xsub.xmcas_out_dac.msky130_fd_pr__pfet_01v8")]
     for name, path in devices:
         if name == drop:
@@ -80,9 +84,39 @@ SUPPLIES = {"ptat_core": 300.0, "iref_gen": 600.0, "subtractor": 900.0, "compara
 
 
 def test_bias_lists_every_branch_once():
-    names = [name for name, _ in branches()]
-    assert len(names) == len(set(names)) >= 19
-    assert all(path.count(".") == 2 for _, path in branches())
+    listed = branches() + branches("half_branches")
+    names = [name for name, _ in listed]
+    paths = [path for _, path in listed]
+    assert len(names) == len(set(names)) >= 60
+    assert len(paths) == len(set(paths))
+    assert all(path.count(".") == 2 for path in paths)
+
+
+# MOS of the four blocks that the bias bench does not judge, and why
+NOT_BRANCHES = {
+    "xptat": {"xmsense_a", "xmsense_b", "xmleak", "xmkick", "xmrelease", "xminj_p", "xminj_c"},  # start-up
+    "xiref": {"xmhalf_on", "xmhalf_off", "xminv_p", "xminv_n"},  # switches and inverter
+    "xsub": {"xmtop_sub", "xmcas_sub", "xmtop_subcopy", "xmcas_subcopy", "xmsub_on", "xmsub_dump",
+             "xmin_dac", "xmcas_in_dac", "xmout_dac", "xmcas_out_dac",  # I_SUB path, the measurand
+             "xmjoin_n", "xmjoin_p", "xmcas_on", "xmcas_off", "xminv_p", "xminv_n"},  # switches and inverter
+    "xcmp": {"xm1", "xm2", "xm2x", "xm3", "xm4", "xm7", "xm8", "xm9", "xm10", "xm11",  # steered pairs and loads
+             "xm13", "xm14", "xm15", "xm16", "xm17", "xm18"},  # output inverters
+}
+
+
+def test_bias_lists_every_mos_of_the_blocks():
+    cells = {"xptat": "ptat_core", "xiref": "iref_gen", "xsub": "subtractor", "xcmp": "comparator"}
+    listed = {tuple(path.split(".")[:2]) for _, path in branches() + branches("half_branches")}
+    for block, cell in cells.items():
+        netlist = ROOT / "build" / "netlists" / f"{cell}.spice"
+        assert netlist.is_file(), f"{netlist} is missing: run make netlists"
+        devices = {line.split()[0].lower() for line in netlist.read_text().splitlines()
+                   if re.match(r"X\S+ .* sky130_fd_pr__[np]fet_", line)}
+        assert devices, f"no MOS read from {netlist}"
+        judged = {device for owner, device in listed if owner == block}
+        assert judged <= devices, f"{block}: listed but not in the netlist: {sorted(judged - devices)}"
+        assert not judged & NOT_BRANCHES[block]
+        assert devices - judged == NOT_BRANCHES[block], f"{block}: neither judged nor left out: {sorted(devices - judged - NOT_BRANCHES[block])}"
 
 
 def test_bias_known_answer(tmp_path):
@@ -102,6 +136,14 @@ def test_bias_least_over_both_modes_in_either_order(tmp_path, low, high, least):
     code, output, figures = run(tmp_path, bias_deck({"i_pnp_na": low, "i_cmp_tail2_na": high}, SUPPLIES))
     assert code == 0, output
     assert figures["i_branch_min_na"] == [pytest.approx(least, rel=1e-3)]
+
+
+def test_bias_judges_half_branches_with_half_high_only(tmp_path):
+    code, output, figures = run(tmp_path, bias_deck({"i_ref_half_na": (2.0, 45.0), "i_ptat_na": (90.0, 90.0)}, SUPPLIES))
+    assert code == 0, output
+    assert figures["i_branch_min_low_na"] == [pytest.approx(90.0, rel=1e-3)]
+    assert figures["i_branch_min_high_na"] == [pytest.approx(45.0, rel=1e-3)]
+    assert "least branch with half at 1 is i_ref_half_na" in output
 
 
 def test_bias_supply_currents_with_half_low(tmp_path):
