@@ -52,19 +52,15 @@ set branches = ( i_ptat_na xptat.xm1.msky130_fd_pr__nfet_01v8
 + i_ref_vbe_cas_na xiref.xmcas_copy.msky130_fd_pr__pfet_01v8
 + i_ref_ptat_na xiref.xmtop_share.msky130_fd_pr__pfet_01v8
 + i_ref_ptat_cas_na xiref.xmcas_share.msky130_fd_pr__pfet_01v8
-+ i_ref_ptat_half_a_na xiref.xmtop_sharehalf_a.msky130_fd_pr__pfet_01v8
-+ i_ref_ptat_half_b_na xiref.xmtop_sharehalf_b.msky130_fd_pr__pfet_01v8
-+ i_ref_ptat_half_cas_na xiref.xmcas_sharehalf.msky130_fd_pr__pfet_01v8
 + i_ref_na xiref.xmtop_diode.msky130_fd_pr__nfet_01v8
 + i_ref_cas_na xiref.xmcas_diode.msky130_fd_pr__nfet_01v8
-+ i_vnc_vbe_na xiref.xmtop_nc.msky130_fd_pr__pfet_01v8
-+ i_vnc_vbe_cas_na xiref.xmcas_nc.msky130_fd_pr__pfet_01v8
-+ i_vnc_ptat_na xiref.xmtop_ncp0.msky130_fd_pr__pfet_01v8
-+ i_vnc_ptat_cas_na xiref.xmcas_ncp0.msky130_fd_pr__pfet_01v8
++ i_vnc_ptat_na xiref.xmtop_nc.msky130_fd_pr__pfet_01v8
++ i_vnc_ptat_cas_na xiref.xmcas_nc.msky130_fd_pr__pfet_01v8
 + i_vnc_bias_na xiref.xmbias_n0.msky130_fd_pr__nfet_01v8
 + i_vnc_bias_n1_na xiref.xmbias_n1.msky130_fd_pr__nfet_01v8
 + i_vnc_bias_n2_na xiref.xmbias_n2.msky130_fd_pr__nfet_01v8
 + i_vnc_bias_n3_na xiref.xmbias_n3.msky130_fd_pr__nfet_01v8
++ i_vnc_bias_n4_na xiref.xmbias_n4.msky130_fd_pr__nfet_01v8
 + i_sub_ptat_na xsub.xmtop_ptat.msky130_fd_pr__pfet_01v8
 + i_sub_ptat_cas_na xsub.xmcas_ptat.msky130_fd_pr__pfet_01v8
 + i_sub_ref_na xsub.xmtop_ref.msky130_fd_pr__nfet_01v8

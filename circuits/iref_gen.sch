@@ -38,8 +38,8 @@ C {devices/lab_pin.sym} 300 260 0 0 {name=l37 lab=ve}
 C {devices/lab_pin.sym} 340 290 0 1 {name=l38 lab=tail}
 C {devices/lab_pin.sym} 340 260 0 1 {name=l39 lab=VSS}
 T {NMOS pair, VBE is too low for PMOS. W=20 keeps
-the tail out of triode at 85 C. 76 nA a side at
-tt, 65 at slow 85 C, in both modes} 360 200 0 0 0.15 0.15 {}
+the tail out of triode at 85 C. 75 nA a side at
+tt, 64 at slow 85 C, in both modes} 360 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=Min_n L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 230 0 1 {name=l40 lab=load}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l41 lab=vr}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 940 260 0 0 {name=l45 lab=load}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 980 260 0 1 {name=l47 lab=VDD}
 T {W=1 L=4 puts VSG within 20 mV of Mtop_r's, so
-both drains sit alike. 76 nA at tt, 65 at slow
+both drains sit alike. 75 nA at tt, 64 at slow
 85 C. By the kit's threshold matching, their
 mismatch sets more offset than the pair's} 1000 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 260 0 0 {name=Mload_o L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 1620 230 0 1 {name=l52 lab=tail}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l53 lab=vn_ref}
 C {devices/lab_pin.sym} 1620 290 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 1620 260 0 1 {name=l55 lab=VSS}
-T {3 units on vn_ref, 151 nA at tt and 129 at slow
+T {3 units on vn_ref, 150 nA at tt and 128 at slow
 85 C with half low, half of that with half high} 1640 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 260 0 0 {name=Mtail_half L=8 W=1 nf=1 mult=3 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 230 0 1 {name=l56 lab=tail}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 1900 260 0 0 {name=l57 lab=vn_half}
 C {devices/lab_pin.sym} 1940 290 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 1940 260 0 1 {name=l59 lab=VSS}
 T {3 units on vn_half restore the tail with half
-high (75 nA at tt, 65 at slow 85 C), off with
+high (75 nA at tt, 64 at slow 85 C), off with
 half low} 1960 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=Ccomp W=72 L=72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 490 0 1 {name=l64 lab=VDD}
@@ -144,70 +144,55 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1280 1040 0 0 {name=R10 L=89.5 mult=1 mod
 C {devices/lab_pin.sym} 1280 1010 0 1 {name=l130 lab=rr9}
 C {devices/lab_pin.sym} 1280 1070 0 1 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 1260 1040 0 0 {name=l132 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1040 0 0 {name=Mtop_copy L=8 W=0.84 nf=1 mult=4 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1040 0 0 {name=Mtop_copy L=8 W=0.84 nf=1 mult=8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1070 0 1 {name=l133 lab=mid_copy}
 C {devices/lab_pin.sym} 1580 1040 0 0 {name=l134 lab=vg_in}
 C {devices/lab_pin.sym} 1620 1010 0 1 {name=l135 lab=VDD}
 C {devices/lab_pin.sym} 1620 1040 0 1 {name=l136 lab=VDD}
-T {VBE/R copy into the diode, 95 nA at tt and 67 at
-slow 85 C} 1640 980 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1040 0 0 {name=Mcas_copy L=2 W=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {VBE/R copy into the diode, 8 units, 190 nA at tt
+and 133 at slow 85 C} 1640 980 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 1040 0 0 {name=Mcas_copy L=2 W=1 nf=1 mult=8 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 1070 0 1 {name=l137 lab=vn_ref}
 C {devices/lab_pin.sym} 1900 1040 0 0 {name=l138 lab=vpc_ptat}
 C {devices/lab_pin.sym} 1940 1010 0 1 {name=l139 lab=mid_copy}
 C {devices/lab_pin.sym} 1940 1040 0 1 {name=l140 lab=VDD}
 T {L=2 cascode, same current as its top} 1960 980 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1300 0 0 {name=Mtop_share L=8 W=0.84 nf=1 mult=3 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1300 0 0 {name=Mtop_share L=8 W=0.84 nf=1 mult=7 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1330 0 1 {name=l165 lab=mid_share}
 C {devices/lab_pin.sym} 1580 1300 0 0 {name=l166 lab=vp_ptat}
 C {devices/lab_pin.sym} 1620 1270 0 1 {name=l167 lab=VDD}
 C {devices/lab_pin.sym} 1620 1300 0 1 {name=l168 lab=VDD}
-T {PTAT share, 3.5 units for 51% of I_REF, 90 nA at
-tt and 61 at slow -40 C} 1640 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1300 0 0 {name=Mcas_share L=2 W=1 nf=1 mult=3 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 1330 0 1 {name=l169 lab=vn_ref}
-C {devices/lab_pin.sym} 1900 1300 0 0 {name=l170 lab=vpc_ptat}
-C {devices/lab_pin.sym} 1940 1270 0 1 {name=l171 lab=mid_share}
-C {devices/lab_pin.sym} 1940 1300 0 1 {name=l172 lab=VDD}
-T {L=2 cascode, same current as its top} 1960 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1560 0 0 {name=Mtop_sharehalf_a L=8 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 1590 0 1 {name=l189 lab=mid_sharehalf}
-C {devices/lab_pin.sym} 940 1560 0 0 {name=l190 lab=vp_ptat}
-C {devices/lab_pin.sym} 980 1530 0 1 {name=l191 lab=VDD}
-C {devices/lab_pin.sym} 980 1560 0 1 {name=l192 lab=VDD}
-T {half unit, two tops in series, 15 nA at tt} 1000 1500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 1560 0 0 {name=Mtop_sharehalf_b L=8 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1590 0 1 {name=l193 lab=mid_sharehalf_b}
-C {devices/lab_pin.sym} 1260 1560 0 0 {name=l194 lab=vp_ptat}
-C {devices/lab_pin.sym} 1300 1530 0 1 {name=l195 lab=mid_sharehalf}
-C {devices/lab_pin.sym} 1300 1560 0 1 {name=l196 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1560 0 0 {name=Mcas_sharehalf L=2 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PTAT share, 7 units against the diode's 8, so 3.5
+units of I_REF (52% at tt) in whole units. 209 nA at
+tt and 143 at slow -40 C} 1640 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1560 0 0 {name=Mcas_share L=2 W=1 nf=1 mult=7 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1590 0 1 {name=l197 lab=vn_ref}
 C {devices/lab_pin.sym} 1580 1560 0 0 {name=l198 lab=vpc_ptat}
-C {devices/lab_pin.sym} 1620 1530 0 1 {name=l199 lab=mid_sharehalf_b}
+C {devices/lab_pin.sym} 1620 1530 0 1 {name=l199 lab=mid_share}
 C {devices/lab_pin.sym} 1620 1560 0 1 {name=l200 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1560 0 0 {name=Mtop_diode L=8 W=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L=2 cascode, same current as its top} 1640 1500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1560 0 0 {name=Mtop_diode L=8 W=1 nf=1 mult=8 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 1530 0 1 {name=l201 lab=mid_diode}
 C {devices/lab_pin.sym} 1900 1560 0 0 {name=l202 lab=vn_ref}
 C {devices/lab_pin.sym} 1940 1590 0 1 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} 1940 1560 0 1 {name=l204 lab=VSS}
-T {I_REF diode, 4 units, 200 nA at tt and 172 at
-slow -40 C with half low, half of that with half
-high} 1960 1500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1560 0 0 {name=Mcas_diode L=2 W=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {I_REF diode, 8 units carrying 2 I_REF, 398 nA at
+tt and 343 at slow -40 C with half low, half of that
+with half high} 1960 1500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1560 0 0 {name=Mcas_diode L=2 W=1 nf=1 mult=8 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2260 1530 0 1 {name=l205 lab=vn_ref}
 C {devices/lab_pin.sym} 2220 1560 0 0 {name=l206 lab=vnc_ref}
 C {devices/lab_pin.sym} 2260 1590 0 1 {name=l207 lab=mid_diode}
 C {devices/lab_pin.sym} 2260 1560 0 1 {name=l208 lab=VSS}
 T {L=2 cascode, same current as its top} 2280 1500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1820 0 0 {name=Mtop_half L=8 W=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1820 0 0 {name=Mtop_half L=8 W=1 nf=1 mult=8 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 1790 0 1 {name=l233 lab=mid_half}
 C {devices/lab_pin.sym} 1900 1820 0 0 {name=l234 lab=vn_half}
 C {devices/lab_pin.sym} 1940 1850 0 1 {name=l235 lab=VSS}
 C {devices/lab_pin.sym} 1940 1820 0 1 {name=l236 lab=VSS}
-T {4 units switched in by half, off with half low,
-100 nA at tt and 86 at slow -40 C with half high} 1960 1760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1820 0 0 {name=Mcas_half L=2 W=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 units switched in by half, off with half low,
+199 nA at tt and 171 at slow -40 C with half high} 1960 1760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1820 0 0 {name=Mcas_half L=2 W=1 nf=1 mult=8 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2260 1790 0 1 {name=l237 lab=vn_ref}
 C {devices/lab_pin.sym} 2220 1820 0 0 {name=l238 lab=vnc_ref}
 C {devices/lab_pin.sym} 2260 1850 0 1 {name=l239 lab=mid_half}
@@ -237,40 +222,26 @@ C {devices/lab_pin.sym} 340 2310 0 1 {name=l277 lab=half_b}
 C {devices/lab_pin.sym} 300 2340 0 0 {name=l278 lab=half}
 C {devices/lab_pin.sym} 340 2370 0 1 {name=l279 lab=VSS}
 C {devices/lab_pin.sym} 340 2340 0 1 {name=l280 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 2340 0 0 {name=Mtop_nc L=8 W=0.84 nf=1 mult=2 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 2340 0 0 {name=Mtop_nc L=8 W=0.84 nf=1 mult=3 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 2370 0 1 {name=l281 lab=mid_nc}
-C {devices/lab_pin.sym} 620 2340 0 0 {name=l282 lab=vg_in}
+C {devices/lab_pin.sym} 620 2340 0 0 {name=l282 lab=vp_ptat}
 C {devices/lab_pin.sym} 660 2310 0 1 {name=l283 lab=VDD}
 C {devices/lab_pin.sym} 660 2340 0 1 {name=l284 lab=VDD}
-T {two VBE/R units and one PTAT unit, flat enough
-for 60 nA, 47 nA at tt} 680 2280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 2340 0 0 {name=Mcas_nc L=2 W=1 nf=1 mult=2 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {vnc_ref bias, 3 PTAT units in one leg, 90 nA at
+tt and 61 at slow -40 C} 680 2280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2340 0 0 {name=Mcas_nc L=2 W=1 nf=1 mult=3 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 2370 0 1 {name=l285 lab=vnc_ref}
 C {devices/lab_pin.sym} 940 2340 0 0 {name=l286 lab=vpc_ptat}
 C {devices/lab_pin.sym} 980 2310 0 1 {name=l287 lab=mid_nc}
 C {devices/lab_pin.sym} 980 2340 0 1 {name=l288 lab=VDD}
 T {L=2 cascode, same current as its top} 1000 2280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 2340 0 0 {name=Mtop_ncp0 L=8 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 2370 0 1 {name=l297 lab=mid_ncp}
-C {devices/lab_pin.sym} 1900 2340 0 0 {name=l298 lab=vp_ptat}
-C {devices/lab_pin.sym} 1940 2310 0 1 {name=l299 lab=VDD}
-C {devices/lab_pin.sym} 1940 2340 0 1 {name=l300 lab=VDD}
-T {PTAT unit of the vnc_ref bias, 30 nA at tt and
-20 at slow -40 C} 1960 2280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 2340 0 0 {name=Mcas_ncp0 L=2 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 2370 0 1 {name=l301 lab=vnc_ref}
-C {devices/lab_pin.sym} 2220 2340 0 0 {name=l302 lab=vpc_ptat}
-C {devices/lab_pin.sym} 2260 2310 0 1 {name=l303 lab=mid_ncp}
-C {devices/lab_pin.sym} 2260 2340 0 1 {name=l304 lab=VDD}
-T {L=2 cascode, same current as its top} 2280 2280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=Mbias_n0 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l305 lab=vnc_ref}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l306 lab=vnc_ref}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l307 lab=nb1}
 C {devices/lab_pin.sym} 20 2600 0 1 {name=l308 lab=VSS}
-T {Mbias_n0 to n3, long stack leaves about 0.2 V
-across the sinks, 77 nA at tt and 64 at slow 85
-C} 40 2540 0 0 0.15 0.15 {}
+T {Mbias_n0 to n4, the long stack keeps 0.11 V or
+more across the I_REF sinks at slow -40 C} 40 2540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 2600 0 0 {name=Mbias_n1 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 2570 0 1 {name=l309 lab=nb1}
 C {devices/lab_pin.sym} 300 2600 0 0 {name=l310 lab=vnc_ref}
@@ -284,8 +255,13 @@ C {devices/lab_pin.sym} 660 2600 0 1 {name=l316 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 960 2600 0 0 {name=Mbias_n3 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 2570 0 1 {name=l317 lab=nb3}
 C {devices/lab_pin.sym} 940 2600 0 0 {name=l318 lab=vnc_ref}
-C {devices/lab_pin.sym} 980 2630 0 1 {name=l319 lab=VSS}
+C {devices/lab_pin.sym} 980 2630 0 1 {name=l319 lab=nb4}
 C {devices/lab_pin.sym} 980 2600 0 1 {name=l320 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 2340 0 0 {name=Mbias_n4 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 2310 0 1 {name=l402 lab=nb4}
+C {devices/lab_pin.sym} 2220 2340 0 0 {name=l403 lab=vnc_ref}
+C {devices/lab_pin.sym} 2260 2370 0 1 {name=l404 lab=VSS}
+C {devices/lab_pin.sym} 2260 2340 0 1 {name=l405 lab=VSS}
 C {devices/capa.sym} 1280 2600 0 0 {name=Cwire_vn m=1 value=50f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1280 2570 0 1 {name=l321 lab=vn_ref}
 C {devices/lab_pin.sym} 1280 2630 0 1 {name=l322 lab=VSS}
