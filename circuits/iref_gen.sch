@@ -270,6 +270,12 @@ C {devices/capa.sym} 1600 2600 0 0 {name=Cwire_vnc m=1 value=50f footprint=1206 
 C {devices/lab_pin.sym} 1600 2570 0 1 {name=l323 lab=vnc_ref}
 C {devices/lab_pin.sym} 1600 2630 0 1 {name=l324 lab=VSS}
 T {wire estimate} 1640 2540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2860 0 0 {name=Cvn_ref W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 2830 0 1 {name=l406 lab=vn_ref}
+C {devices/lab_pin.sym} 1900 2890 0 1 {name=l407 lab=VSS}
+T {0.5 pF holds vn_ref when half joins the 11 gates
+on vn_half to it (dip 91 mV, not 135). 1 pF slowed
+I_REF's start by up to 66 us} 1940 2800 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2600 0 0 {name=Cvnc_ref W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 2570 0 1 {name=l400 lab=vnc_ref}
 C {devices/lab_pin.sym} 1900 2630 0 1 {name=l401 lab=VSS}
