@@ -347,3 +347,14 @@ Bank bits and track lengths trimmed by extraction
    C_REF keeps 119 units, and reference_ratio reads 964.4, 963.1 and 965.9 LSB at tt, slow and fast. With 118 units it would read about 956, no nearer to 960. The fixed charge p of the whole ramp_dac node, comparator included (``signoff sim signoff/simtherm.toml cap_array``, commit 30f78a0), reads 6.47, 5.93 and 7.24 LSB at tt, slow and fast, a spread of 1.31 LSB.
 
    The bank bits are not about the array's centre. They sit 123 to 129 um to its right and within 17 um of it in y, while bits 9 to 5 and C_REF are point-symmetric and see no linear gradient. A linear gradient of 1%/100 um along x makes the bank's 31 LSB heavier or lighter by 0.39 LSB, which moves the steps at codes 32 to 512 by 0.39 LSB and those at codes 2 to 16 by under 0.02 LSB. Along y the same gradient moves no step by more than 0.02 LSB.
+
+Mirror legs below the bias floor
+   The bias bench listed the diodes that mirror legs sum into (Mtop_diode, Mbias_n0) and not the legs. Three legs of iref_gen ran below 50 nA at every corner: the half PTAT unit of the I_REF share (two L=8 tops in series, 10.56 nA at slow and -40 C), the PTAT unit of the vnc_ref bias (20.45 nA) and its two VBE/R units (49.85 nA, and 33.3 nA at slow and 85 C). The bench now holds every MOS of ptat_core, iref_gen, the subtractor and the comparator that carries bias current, and a test checks that list against the netlists. On the old circuit it read 10.56 nA at slow and -40 C (``signoff sim`` of bias, commit 6d917dd).
+
+   The share is 3.5 PTAT units for every 4 units of the I_REF diode, and half a unit cannot reach the floor in any leg of its own. We first put seven half units (series pairs) in one leg. A pair carries 0.516 of a unit, not 0.5, so the share came to 3.61 units, and 960 I_SUB/I_REF in the bias bench fell by 15 LSB at slow and -40 C and by 37 LSB at 85 C, a span 3.4% shorter and an LSB near 0.198 C. The sum is now doubled instead: 8 VBE/R units and 7 PTAT units into an 8-unit diode, with an 8-unit half diode, which is exactly 7/8 of a PTAT unit per diode unit, and every copy of vn_ref keeps its current. The old pair gave 3.516 units, so 960 I_SUB/I_REF rose from 525.0 to 529.2 at tt and 27 C, and from 173.5 and 827.1 to 176.1 and 833.8 at slow and -40 and 85 C (a span 0.6% longer). iref_gen now draws 852 nA at tt and 27 C against 642, and the analog core 3.45 uA against 3.24.
+
+   The vnc_ref bias is one leg of three PTAT units (61.3 nA at slow and -40 C). It now rises with temperature where the old mix was flat, and with the four-device stack the I_REF sinks kept 0.101 V at slow and -40 C (0.109 V before), so the stack has a fifth L=8 device, which gives 0.115 V. The bottoms sit deeper in saturation when hot as well, so the I_REF copy that feeds ramp_ref no longer follows the supply as the ramp_dac path does, and line_rejection moved from 0.040, 0.110 and 0.068 LSB to 0.187, 0.122 and 0.284 LSB at tt, slow and fast (limit 0.5).
+
+   Doubling the half diode made the dip of vn_ref larger when half joins the 11 unit gates on vn_half (held at VSS) to it: 135 mV against about 110 mV before. Over 30 mismatch samples at tt and 30 at slow, two runs then landed on the false solution of the res_xhigh_po string during the dip, with the VBE/R node at -14.5 kV, and half read 5.7 and 0.2 times the full current. A MIM capacitor on vn_ref (Cvn_ref) takes the dip to 91 mV at 0.5 pF, and all 60 samples pass. 1 pF also passed, but I_REF then settled up to 66 us later after power-up (176.7 us at slow and -40 C).
+
+   On the schematic at commit 536a5be (``signoff sim`` at tt, slow and fast): the least branch is 61.3 nA at slow and -40 C, as before, in the comparator's follower. The OTA loop keeps 65.9 to 84.0 degrees of phase margin (66.3 to 84.0 before), I_REF settles within 101.0 to 128.4 us in both modes of half (101.0 to 110.2 before), and isub_copy, comparator and cap_array read as before. The mismatch rows read 0.114 and 3.57 LSB at tt and 0.297 and 3.91 LSB at slow over the ten fixed samples (0.105, 3.43, 0.274 and 3.77 before). The samples draw differently once devices are added or removed, and over 30 samples they read 0.118 and 4.15 LSB at tt and 0.311 and 4.58 LSB at slow, against 0.127, 4.39, 0.332 and 4.84 for the old circuit.

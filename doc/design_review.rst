@@ -157,6 +157,10 @@ The design with every transistor row met at every corner was reviewed by reading
      - serious
      - A tail unit (Mtail_half, gate on vn_half) that ``half`` switches in beside the diode's extra unit, so the tail keeps its current and its start-up path in both modes. The bias bench runs with half low and with half high.
      - bias_floor and its 59 nA goal, in both modes (least branch 61.3 nA at slow -40 C in both)
+   * - Mirror legs into a diode were not in the bias bench. iref_gen's half PTAT unit carried 10.6 nA at slow -40 C.
+     - serious
+     - I_REF sums 8 VBE/R and 7 PTAT units into 8 diode units, and vnc_ref takes 3 PTAT units.
+     - bias_floor
    * - The I_SUB diode's cascode shared vnc_ref and had 24 to 33 mV of VDS at 85 C, so the I_SUB copy ratio bowed by 0.3 to 0.4% from -40 to 85 C, about 2.5 LSB at 85 C, inside the I_SUB that the function rows measure.
      - serious
      - The diode and its copy are 4 x W=10 L=5 on a cascode gate of their own (vnc_sub), made by a self-cascode pair fed from PTAT units, so both cascodes keep 0.2 V or more from -40 to 85 C.
@@ -171,7 +175,7 @@ The design with every transistor row met at every corner was reviewed by reading
      - ``make check`` (the array check on the drawn GDS and on the planted slip, drawn in a copy), the planted slip as a fault of cap_array.toml, major_steps
    * - The analog core (3.12 uA at tt 27 C) and the ungated controller (1.96 uA through the stock flow) add to about 5.05 uA against 5 uA.
      - serious
-     - The analog core is held at or under 3.3 uA (3.24 uA with the I_SUB cascode bias). Clock gating with sky130_fd_sc_hd__dlclkp_1 and a tree of the smallest clock buffers come with the routed controller.
+     - The analog core draws 3.45 uA at tt 27 C, which leaves 1.55 uA for the logic. Clock gating with sky130_fd_sc_hd__dlclkp_1 and a tree of the smallest clock buffers come with the routed controller.
      - bias bench supply currents; supply_current, with the routed controller (open)
    * - CI had no room for the last benches: 268 to 314 CPU-minutes already, and the model, agreement, flow and power runs would add about 30 to 50.
      - serious

@@ -2,7 +2,7 @@
 
 simtherm converts die temperature to a 10-bit code by balancing the charging times of two capacitors. It is an on-die sensor IP for a SKY130 microcontroller, on the 1.8 V core supply (1.62 to 1.98 V, -40 to 85 °C), and it calibrates itself at every power-up.
 
-A reference current I_REF charges the fixed capacitor C_REF, and the difference current I_SUB = 3·I_PTAT − 1.25·I_REF charges a binary-weighted MIM capacitor DAC. Two comparators watch both ramps cross the 0.6 V threshold, and a NAND-latch arbiter reports which came first. The controller runs a successive-approximation search over the DAC code until both ramps cross together. C_REF is 15/16 of the DAC's full scale, so the balanced code is 960·I_SUB/I_REF. At power-up the controller first feeds I_REF to both ramps and finds the unity code u, and every later result c is published as round(960·(4c + 2 + 4p)/(4u + 2 + 4p)), where p is the fixed capacitance on ramp_dac in LSB, set in quarter-LSB steps from the extracted array (6.5 LSB). This removes the capacitor ratio error and most of the comparator mismatch. The controller also reads both requests: a race in which both have been high for five cycles with no grant is a tie and counts as a reference win, a race with a missing request raises `error`, and so does a search that ends at 0 or 1023, which is what a dead ramp gives.
+A reference current I_REF charges the fixed capacitor C_REF, and the difference current I_SUB = 3·I_PTAT − 1.25·I_REF charges a binary-weighted MIM capacitor DAC. Two comparators watch both ramps cross the 0.6 V threshold, and a NAND-latch arbiter reports which came first. The controller runs a successive-approximation search over the DAC code until both ramps cross together. C_REF is 15/16 of the DAC's full scale, so the balanced code is 960·I_SUB/I_REF. At power-up the controller first feeds I_REF to both ramps and finds the unity code u, and every later result c is published as round(960·(4c + 2 + 4p)/(4u + 2 + 4p)), where p is the fixed capacitance on ramp_dac in LSB, set in quarter-LSB steps from the extracted array (6.5 LSB). This removes the capacitor ratio error and most of the comparator mismatch. The controller also reads both requests: a race in which both have been high for five cycles with no grant is a tie and counts as a reference win, a race with a missing request raises `error`, and so does a search that ends at 0 or 1023, which is what a dead ramp gives. The controller waits 100 cycles after reset and then calibrates without checking the supply or the bias, so rst_n must be held low until VDD is within 1.62 to 1.98 V (the benches release it 10 µs after the end of the 100 µs supply ramp). A reset released while VDD is still low lets calibration run on a low supply, and every later code is then wrong while `valid` stays high and `error` stays low.
 
 ```
  ┌──────────┐  ┌────────────┐  ┌──────────────┐  ramp_ref  ┌────────────┐  req_ref   ┌─────────┐  win_ref
@@ -34,13 +34,15 @@ All figures below come from the clean-clone `.ci/run` of commit 4723680 (its `si
 | half current, code − 960 after calibration, 10 samples | ±2 LSB | −1 to +1 LSB | | −1 to +1 LSB (-40 °C) | | half_ref |
 | u − 960 before calibration, 10 mismatch samples | printed | −11 to +10 LSB | | −12 to +8 LSB (-40 °C) | | half_ref |
 
+The ripple bench switches the ripple on at the first valid code, so calibration runs on a clean supply. With the same ripple present from power-up, calibration included, the 1 LSB stretch is not met at slow: in such a run at slow and -40 °C the shift passed 1 LSB and stayed within the 3 LSB limit.
+
 Every whole-circuit run passed the readout's grant check, so no race had both grants high in turn, and its check that the VBE/R node of iref_gen stayed within the rails. The clean-clone run of commit cd6f95e before it failed on the ripple rows: the runs at slow were too short for a fifth strobe with the slower arbiter latch, and the new rail check also read the deck's strobe counter (doc/design_notes.rst).
 
 Block rows, from the same run, at each corner's own supply and at -40 and 85 °C where the bench sweeps temperature:
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| least bias branch current with `half` low and high, -40 / 85 °C | ≥ 50 nA (project goal 59 nA) | 70.9 / 73.8 nA | 61.3 / 64.1 nA | 84.0 / 87.0 nA | bias |
+| least current in any MOS that carries bias current, `half` low and high, -40 / 85 °C | ≥ 50 nA (project goal 59 nA) | 70.9 / 73.8 nA | 61.3 / 63.8 nA | 84.0 / 87.2 nA | bias |
 | OTA loop phase margin, -40 / 85 °C | ≥ 45° | 69.0 / 80.5° | 71.0 / 84.0° | 66.3 / 76.7° | ota_loop |
 | PTAT start-up to 1%, -40 / 85 °C | ≤ 250 µs | 103.2 / 101.8 µs | 111.3 / 103.4 µs | 101.9 / 101.3 µs | ptat_start |
 | I_REF start-up to 1%, `half` low and high, -40 / 85 °C (project row) | ≤ 250 µs | 102.3 / 101.6 µs | 110.2 / 103.7 µs | 101.1 / 101.0 µs | ptat_start |
@@ -51,7 +53,7 @@ Block rows, from the same run, at each corner's own supply and at -40 and 85 °C
 | ratio shift of the ramp sources from I_REF to I_REF/2, sigma of 10 samples (project row) | ≤ 0.5 LSB | 0.11 LSB | 0.27 LSB | | mismatch |
 | unity offset of the ramp sources before calibration, sigma of 10 samples (project row) | ≤ 6 LSB | 3.43 LSB | 3.77 LSB | | mismatch |
 
-The analog core draws 3.24 µA at tt and 27 °C, the sum of the block supply currents in the bias bench with both comparators (`signoff sim` of bias at tt and 27 °C on commit 4723680): 364 nA in ptat_core, 642 nA in iref_gen, 1097 nA in the subtractor and 567 nA in each comparator.
+The analog core draws 3.45 µA at tt and 27 °C, the sum of the block supply currents in the bias bench with both comparators (`signoff sim` of bias at tt and 27 °C on commit 536a5be): 364 nA in ptat_core, 852 nA in iref_gen, 1097 nA in the subtractor and 567 nA in each comparator.
 
 In that run signoff noted that the operating points of the ota_loop bench converged only through ngspice's transient fallback. The bench asks for it (`optran`), because the PTAT core also has a zero-current operating point, and it fails a run whose VBE loop has not settled to within 5 mV.
 
