@@ -358,3 +358,5 @@ Mirror legs below the bias floor
    Doubling the half diode made the dip of vn_ref larger when half joins the 11 unit gates on vn_half (held at VSS) to it: 135 mV against about 110 mV before. Over 30 mismatch samples at tt and 30 at slow, two runs then landed on the false solution of the res_xhigh_po string during the dip, with the VBE/R node at -14.5 kV, and half read 5.7 and 0.2 times the full current. A MIM capacitor on vn_ref (Cvn_ref) takes the dip to 91 mV at 0.5 pF, and all 60 samples pass. 1 pF also passed, but I_REF then settled up to 66 us later after power-up (176.7 us at slow and -40 C).
 
    On the schematic at commit 536a5be (``signoff sim`` at tt, slow and fast): the least branch is 61.3 nA at slow and -40 C, as before, in the comparator's follower. The OTA loop keeps 65.9 to 84.0 degrees of phase margin (66.3 to 84.0 before), I_REF settles within 101.0 to 128.4 us in both modes of half (101.0 to 110.2 before), and isub_copy, comparator and cap_array read as before. The mismatch rows read 0.114 and 3.57 LSB at tt and 0.297 and 3.91 LSB at slow over the ten fixed samples (0.105, 3.43, 0.274 and 3.77 before). The samples draw differently once devices are added or removed, and over 30 samples they read 0.118 and 4.15 LSB at tt and 0.311 and 4.58 LSB at slow, against 0.127, 4.39, 0.332 and 4.84 for the old circuit.
+
+   In the clean-clone CI of commit 6705acc every row held where it held before. The ripple shift at fast and 85 C read 2 LSB at two of its eight phases (1 LSB at commit 4723680), so the 1 LSB stretch is missed there. The clean code moved from 838 to 841, and a scratch deck with the bias blocks alone, the same ripple on their supply at fast and 85 C, moved 960 I_SUB/I_REF by 0.36 LSB on average against 0.43 LSB on the old iref_gen, so the larger shift is where the rounding of the two codes falls, not a larger sensitivity.
