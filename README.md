@@ -34,7 +34,7 @@ All figures below come from the clean-clone `.ci/run` of commit 6705acc (its `si
 | half current, code − 960 after calibration, 10 samples | ±2 LSB | −1 to 0 LSB | | −1 to 0 LSB (-40 °C) | | half_ref |
 | u − 960 before calibration, 10 mismatch samples | printed | −20 to +2 LSB | | −21 to +1 LSB (-40 °C) | | half_ref |
 
-The ripple bench switches the ripple on at the first valid code, so calibration runs on a clean supply. At fast and 85 °C the 1 LSB stretch is missed by two phases of eight (it read 1 LSB at commit 4723680, with a clean code of 838 against 841 now). The bias blocks alone, with the same ripple on their supply at fast and 85 °C, move 960·I_SUB/I_REF by 0.36 LSB on average, against 0.43 LSB before iref_gen was changed (a scratch deck, not kept), so the larger shift comes from where the rounding falls. With the same ripple present from power-up, calibration included, the 1 LSB stretch is not met at slow: in such a run at slow and -40 °C the shift passed 1 LSB and stayed within the 3 LSB limit.
+The ripple bench switches the ripple on at the first valid code, so calibration runs on a clean supply. At fast and 85 °C the 1 LSB stretch is missed by two phases of eight (it read 1 LSB at commit 4723680, with a clean code of 838 against 841 now). The bias blocks alone, with the same ripple on their supply at fast and 85 °C, move 960·I_SUB/I_REF by 0.36 LSB on average, against 0.43 LSB before iref_gen was changed (a scratch deck on the schematic netlists, not kept), so the larger shift comes from where the rounding falls. With the same ripple present from power-up, calibration included, the 1 LSB stretch is not met at slow: in such a run at slow and -40 °C the shift passed 1 LSB and stayed within the 3 LSB limit.
 
 Every whole-circuit run passed the readout's grant check, so no race had both grants high in turn, and its check that the VBE/R node of iref_gen stayed within the rails.
 
